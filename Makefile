@@ -1,0 +1,55 @@
+# sram16x16 build targets
+
+NGSPICE ?= ngspice
+VLNGGEN ?= /usr/local/share/ngspice/scripts/vlnggen
+BUILD := build
+
+CTRL_SOURCES := rtl/sram_ctrl_cosim.sv rtl/sram_ctrl.sv
+CTRL_COSIM := $(BUILD)/sram_ctrl_cosim.so
+CTRL_COSIM_WORK := $(BUILD)/sram_ctrl_cosim
+
+.PHONY: cosim clean
+
+# Controller for d_cosim
+cosim: $(CTRL_COSIM)
+
+# The "--" stops ngspice from taking --top-module as its own option.
+# vlnggen names the library after its first .v source, so our .sv sources
+# leave it as a hidden ".so" in the work folder, and we move it from there.
+$(CTRL_COSIM): $(CTRL_SOURCES)
+	rm -rf $(CTRL_COSIM_WORK)
+	mkdir -p $(CTRL_COSIM_WORK)
+	cd $(CTRL_COSIM_WORK) && $(NGSPICE) -- $(VLNGGEN) --top-module sram_ctrl_cosim $(abspath $(CTRL_SOURCES)) < /dev/null > vlnggen.log 2>&1 || (tail -n 20 vlnggen.log; false)
+	test -f $(CTRL_COSIM_WORK)/.so || (tail -n 20 $(CTRL_COSIM_WORK)/vlnggen.log; false)
+	mv $(CTRL_COSIM_WORK)/.so $@
+
+clean:
+	rm -rf $(CTRL_COSIM_WORK) $(CTRL_COSIM)
+
+# Generated netlist, cell states and stimulus
+PYTHON ?= python3
+
+.PHONY: generate test typical signoff check
+
+generate:
+	$(PYTHON) scripts/gen_array.py
+	$(PYTHON) scripts/gen_stimulus.py
+
+# Measurement and controller tests
+test: $(CTRL_COSIM)
+	tests/run
+
+# The whole macro at the typical corner, figures printed
+typical: $(CTRL_COSIM)
+	signoff sim signoff/sram16x16.toml macro_function --corner tt
+
+# Both configurations side by side. Each log ends with the verdict line.
+signoff: $(CTRL_COSIM)
+	mkdir -p $(BUILD)
+	signoff run -j 7 signoff/sram16x16.toml > $(BUILD)/signoff_sram16x16.log 2>&1 & macro=$$!; \
+	signoff run -j 1 signoff/sram_array.toml > $(BUILD)/signoff_sram_array.log 2>&1 & array=$$!; \
+	wait $$macro; macro_status=$$?; wait $$array; array_status=$$?; \
+	cat $(BUILD)/signoff_sram16x16.log $(BUILD)/signoff_sram_array.log; \
+	test $$macro_status -eq 0 && test $$array_status -eq 0
+
+check: test signoff

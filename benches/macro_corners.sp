@@ -1,0 +1,19 @@
+* sram16x16 function: words 0, 5, 10 and 15, checkerboard then its inverse, with the controller
+.param controller_library = "$ROOT/build/sram_ctrl_cosim.so"
+vvdd vdd 0 {vdd}
+vvss vss 0 0
+
+.include $ROOT/benches/macro.inc
+.include $ROOT/benches/controller.inc
+.include $ROOT/benches/pins.inc
+.include $ROOT/benches/stimulus/corners.inc
+.include $ROOT/benches/state/inverse.ic
+.include $ROOT/benches/state/cells.save
+
+.control
+set project_root = $ROOT
+set stimulus_file = $ROOT/benches/stimulus/corners.ngs
+tran 50p 162n 0 100p
+source $project_root/benches/function_report.ngs
+.endc
+.end

@@ -1,0 +1,82 @@
+* sram16x16 read cycle: two reads of opposite data with the controller, access and energy
+.param controller_library = "$ROOT/build/sram_ctrl_cosim.so"
+vvdd vdd 0 {vdd}
+vvss vss 0 0
+
+.include $ROOT/benches/macro.inc
+.include $ROOT/benches/controller.inc
+.include $ROOT/benches/pins.inc
+.include $ROOT/benches/stimulus/read_cycle.inc
+.include $ROOT/benches/state/checkerboard.ic
+.include $ROOT/benches/state/cells.save
+
+.control
+set project_root = $ROOT
+tran 20p 32n 0 100p
+let cycle_vdd = v(vdd)[0]
+let cycle_half = cycle_vdd / 2
+let cycle_big = 1e308 * 10
+source $project_root/benches/stimulus/read_cycle.ngs
+
+* Access of the second read, from its clock edge to the last dout bit. Word 1
+* is the complement of word 0, so every bit moves.
+let cycle_edge = stim_first + stim_period
+let access_clock = cycle_big - cycle_big
+meas tran access_clock when v(clk)=$&cycle_half rise=2
+let access_cross = vector(16) * 0
+let cycle_bit = 0
+while cycle_bit lt 16
+  let cycle_cross = cycle_big - cycle_big
+  meas tran cycle_cross when v(dout$&cycle_bit)=$&cycle_half cross=last
+  let access_cross[cycle_bit] = cycle_cross
+  let cycle_bit = cycle_bit + 1
+end
+source $project_root/benches/measure/access.ngs
+
+* energy drawn from vdd over the second cycle, leakage included
+let cycle_end = cycle_edge + stim_period
+let cycle_charge = cycle_big - cycle_big
+meas tran cycle_charge integ i(vvdd) from=$&cycle_edge to=$&cycle_end
+let energy_pj = -1e12 * cycle_charge * cycle_vdd
+
+* cells unchanged and both reads right
+source $project_root/benches/state/cells.ngs
+source $project_root/benches/state/checkerboard.ngs
+let state_vdd = cycle_vdd
+source $project_root/benches/measure/state_check.ngs
+let bits_sample = vector(16 * stim_cycles) * 0
+let cycle_index = 0
+while cycle_index lt stim_cycles
+  let cycle_at = stim_first + cycle_index * stim_period + stim_sample
+  let cycle_bit = 0
+  while cycle_bit lt 16
+    let cycle_level = cycle_big - cycle_big
+    meas tran cycle_level find v(dout$&cycle_bit) at=$&cycle_at
+    let bits_sample[16 * cycle_index + cycle_bit] = cycle_level
+    let cycle_bit = cycle_bit + 1
+  end
+  let cycle_index = cycle_index + 1
+end
+let bits_vdd = cycle_vdd
+source $project_root/benches/measure/bits.ngs
+
+if state_ok ne 1
+  let access_ns = cycle_big - cycle_big
+  let energy_pj = cycle_big - cycle_big
+end
+if bits_correct ne 32
+  let access_ns = cycle_big - cycle_big
+  let energy_pj = cycle_big - cycle_big
+end
+if access_ns eq access_ns
+  echo "access_ns = $&access_ns"
+else
+  echo "access_ns = nan"
+end
+if energy_pj eq energy_pj
+  echo "energy_pj = $&energy_pj"
+else
+  echo "energy_pj = nan"
+end
+.endc
+.end

@@ -1,0 +1,28 @@
+* Output latch, set and reset by the sense amplifier while sae is high
+.subckt dout_latch sa sab sae dout vdd vss
+* The sense nodes start high and one falls, so each side listens through an
+* inverter. Both inverter outputs are low until the amplifier resolves, and
+* the latch takes nothing while the sense nodes are still equal. The
+* inverters trip low, near 0.4 vdd, because the node that ends high dips to
+* about 0.5 vdd while the amplifier resolves.
+xnsa saf sa vss vss sg13_lv_nmos w=0.50u l=0.13u
+xpsa saf sa vdd vdd sg13_lv_pmos w=0.20u l=0.13u
+xnsab sabf sab vss vss sg13_lv_nmos w=0.50u l=0.13u
+xpsab sabf sab vdd vdd sg13_lv_pmos w=0.20u l=0.13u
+
+* set (sab fell, bl was high) pulls hold_b low, reset pulls hold low
+xnset1 hold_b sabf set vss sg13_lv_nmos w=0.80u l=0.13u
+xnset2 set sae vss vss sg13_lv_nmos w=0.80u l=0.13u
+xnrst1 hold saf rst vss sg13_lv_nmos w=0.80u l=0.13u
+xnrst2 rst sae vss vss sg13_lv_nmos w=0.80u l=0.13u
+
+* weak keeper, 0.3 um long pull-ups so the set stack wins easily at ss
+xnk1 hold hold_b vss vss sg13_lv_nmos w=0.15u l=0.13u
+xpk1 hold hold_b vdd vdd sg13_lv_pmos w=0.15u l=0.30u
+xnk2 hold_b hold vss vss sg13_lv_nmos w=0.15u l=0.13u
+xpk2 hold_b hold vdd vdd sg13_lv_pmos w=0.15u l=0.30u
+
+* output buffer for 10 fF and the pin wire
+xnb dout hold_b vss vss sg13_lv_nmos w=0.80u l=0.13u
+xpb dout hold_b vdd vdd sg13_lv_pmos w=1.60u l=0.13u
+.ends dout_latch
