@@ -12,7 +12,9 @@
 * in between. Figures below are given as slow / typical / fast.
 *
 * The delay stands for one flop only. The routed controller's clock tree and port
-* buffers are not in it yet.
+* buffers are not in it yet. Once the controller is routed, the delay must be its
+* slow-corner clk pin to launch pin delay with propagated clock, and the timed
+* model must use the same figure.
 
 * Pins to digital
 actrl_inputs

@@ -3,6 +3,8 @@
 vvdd vdd 0 {vdd}
 vvss vss 0 0
 
+* sram_periphery is no leaf cell of the library, so the deck reads it
+.include $ROOT/spice/sram_periphery.spice
 .include $ROOT/benches/macro.inc
 .include $ROOT/benches/controller.inc
 .include $ROOT/benches/pins.inc

@@ -29,6 +29,8 @@ def word_value(pattern, word):
         return 0xAAAA if even else 0x5555
     if pattern == "split":
         return 0x5555 if word == 0 else 0xAAAA
+    if pattern == "half_inverse":
+        return word_value("inverse" if word < 8 else "checkerboard", word)
     raise ValueError(pattern)
 
 
@@ -114,7 +116,7 @@ def main():
     (ROOT / "spice" / "sram_array.spice").write_text(array_netlist())
     state = ROOT / "benches" / "state"
     state.mkdir(exist_ok=True)
-    for pattern in ("checkerboard", "inverse", "split"):
+    for pattern in ("checkerboard", "inverse", "split", "half_inverse"):
         (state / f"{pattern}.ic").write_text(state_ic(pattern))
         (state / f"{pattern}.ngs").write_text(state_expect(pattern))
     (state / "cells.ngs").write_text(cell_readout())

@@ -1,0 +1,68 @@
+Design notes
+============
+
+Each design failure met while building the macro, with its cause and fix.
+Figures name the run that gave them.
+
+Bitline split far above its target
+----------------------------------
+
+The plan aims for a nominal split of 150 to 250 mV at sense enable. The
+first read at tt (bitline_split deck, plain ngspice, no mismatch) split the
+bitlines by 980 mV with a minimum-size stand-in amplifier and by 796 mV with
+the real sense_amp, and by 734 mV at ss, -20 C. The cause is the delay from
+the detector to sae, about 240 ps through the four stages that drive 16
+tails and isolation gates. The bitline falls at about 3 V/ns at tt, so that
+delay alone is worth some 0.7 V of split, whatever k is. A large split is
+no failure (the limit is a minimum of 80 mV) and costs about 0.5 pJ a read,
+so we keep it for now. Ending the wordline at done instead of at the first
+sae stage, or a faster sae tree, would bring it down.
+
+Deck could not find sram_periphery under signoff
+------------------------------------------------
+
+The first signoff run of macro_corners stopped with "unknown subckt" for
+xperiphery. signoff supplies only the listed leaf cells, and sram_periphery
+is deliberately not listed so that a listed parent never hides a drawn
+child. Every macro deck now includes spice/sram_periphery.spice itself.
+
+Library path inside an included file
+------------------------------------
+
+ngspice reads an included file as it is, so a $ROOT written in
+benches/controller.inc reached d_cosim unexpanded. d_cosim then printed
+only that it could not load the library and held every output low, with no
+ngspice error. Each deck now sets the library path as a parameter in its
+own text, where $ROOT is replaced, and controller.inc reads the parameter.
+
+Stale values in the measurement scripts
+---------------------------------------
+
+A ``let`` whose right-hand side names a missing vector fails and leaves the
+old value in place. The first versions of the bit count and the wordline
+peak took their lengths that way, so a missing input after a good call
+gave the old, plausible answer. The tests caught both. Each script now
+checks that its inputs exist before it reads their length.
+
+In the function report, ``$stimulus.ngs`` was read as a variable named
+stimulus.ngs, and vectors made before ``linearize`` were out of reach after
+it. The report now takes the file name whole and linearizes first.
+
+Macro transient speed
+---------------------
+
+With reltol=1e-4 one read of the macro took 27 s of transient time on top
+of about 40 s of loading and operating point. reltol=1e-3 with gear
+integration took 12 s for the same read, with the sae time within 10 ps
+and the bitlines at sae within 12 mV (plain ngspice, tt, one read). Both
+configurations now use reltol=1e-3.
+
+Output latch input threshold
+----------------------------
+
+While the sense amplifier resolves, the node that ends high dips to about
+half the supply (0.53 V at fs, 100 C with an 80 mV split, from the
+amplifier's own runs). The output latch listens through an inverter on
+each sense node and takes nothing while both are high, so an inverter that
+tripped at mid-rail could see both sides low for a moment. The inverters
+were skewed to trip near 0.4 vdd before any macro run showed a fault.

@@ -1,0 +1,101 @@
+Design review
+=============
+
+The plan of the macro was reviewed before design work by working concrete
+cases through it. The table keeps each fault that held, what was done about
+it and the run or test that covers it. A second reading of the plan and the
+specification added the last three rows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - Replica cells with no fixed state: all k storing 1 on the rbl side
+       means rbl never falls and every read is lost. A drawn replica cell
+       on a data row would also sit on that row's wordline.
+     - High
+     - sram_replica_cell has its rbl-side node wired to hold 0, its
+       wordline is rwl or vss, and rwl runs down the replica column.
+     - macro_function and macro_corners, whose state files set the data
+       cells only. LVS of the drawn array is not built yet (pending).
+   * - Writes left open while the next cycle's inputs move: word 0 takes
+       the data meant for word 1 at ss.
+     - High
+     - The controller registers ce, we, addr and din on the rising edge,
+       launch is a flop cleared by cycle_done, and writes end at done_w.
+     - macro_function, where every bit flips between consecutive writes of
+       the checkerboard, and tests/cases/controller_cosim.sp for the hold
+       of the registered inputs through ce-low cycles.
+   * - dout follows a write because sae stays low and the output latch has
+       no enable.
+     - High
+     - dout_latch listens only while sae is high, and sae = done & !we_l
+       uses the registered we_l.
+     - macro_function and macro_corners check dout after every cycle. The
+       inverse writes follow the last read, so dout must hold through 16
+       writes.
+   * - Initial conditions cannot reach the drawn array through a
+       subcircuit path below the top level.
+     - High
+     - benches/macro.inc instantiates sram_periphery and sram_array at the
+       top of every macro deck, so every state path starts at xarray.
+     - Every macro deck today. The runs on the extracted array are not
+       built yet (pending).
+   * - Standby leakage measured on metastable, perfectly symmetric cells.
+     - Medium
+     - A generated state file sets every storage node by .ic, and every
+       macro deck prints nan unless each cell holds its expected value by
+       more than half the supply at the end.
+     - standby_leakage in both configurations, and the same check in every
+       macro deck (benches/measure/state_check.ngs with its tests).
+   * - A fault in the replica path moves the model with it, so no row
+       catches it.
+     - Medium
+     - The fault goes into the top-level hookup of the timing path, which
+       no block run contains.
+     - Not built yet. The timed model and the fault are on the pending
+       list.
+   * - CI takes about 35 minutes with the fault reruns.
+     - Medium
+     - bitline_split has its own short deck, the cell fault moves to
+       write_margin and the two configurations run side by side.
+     - The CI time recorded in the README, from the run that made it.
+   * - The planned logic fault (latches on the wrong clock phase) passes
+       the controller's bench.
+     - Medium
+     - The logic fault becomes an address register that loads while ce is
+       low.
+     - controller_bench is not built yet (pending). The same slip, tried on
+       a copy of the controller, fails the hold test of
+       tests/cases/controller_cosim.sp.
+   * - No bench writes a mismatched cell within the real write pulse. The
+       write_margin sweep gives the cell unlimited time, and the function
+       benches use nominal cells.
+     - High
+     - A transient bench must write mismatched cells through the real
+       driver and bitline load at sf and ss, 1.08 V, -20 C, and hold the
+       mean plus 4 sigma flip time below the shortest mismatched pulse.
+     - Not built yet. The rule is written beside the write delay chain in
+       replica_timing, and the case is on the pending list.
+   * - Read access leaves out the routed controller's clock tree and
+       output buffers, which can add 0.3 to 0.5 ns at ss.
+     - Medium
+     - The d_cosim delay must come from the routed controller's slow-corner
+       timing, clk pin to launch pin with propagated clock, and the timed
+       model must use the same figure.
+     - Not built yet, because the controller has not been through the flow.
+       The rule is written in benches/controller.inc, and the case is on
+       the pending list.
+   * - The offset search could draw a new amplifier at every reset, which
+       pulls the reported sigma low.
+     - High
+     - The search reads the delvto of one latch device before the first
+       step and after the last and voids the figure unless they are
+       identical. In plain ngspice each reset draws anew unless a seed is
+       set. Runs under signoff carry a fixed seed and kept the same
+       amplifier in every one of more than 300 runs.
+     - sa_offset at every corner, and tests/cases/offset_search_identity.sp.
