@@ -39,7 +39,8 @@ source $ROOT/benches/measure/mean_4sigma.ngs
 let stable_pairs = mean(pair_snm gt 0) * 128
 let unstable_pairs = 128 - stable_pairs
 if unstable_pairs gt 0
-  let m4s_value = m4s_nan
+  let void = 1e300 * 1e300
+  let m4s_value = void - void
 end
 
 * figures

@@ -74,7 +74,31 @@ else
   echo "test snm_wrong_length: pass"
 end
 
+let snm_f2 = curve
+source $ROOT/benches/measure/butterfly_snm.ngs
+let longer = 0.5 - 4 * (vector(1002) / 1001 - 0.5)
+let longer = longer * (longer gt 0)
+let snm_f2 = longer - (longer - 1) * (longer gt 1)
+source $ROOT/benches/measure/butterfly_snm.ngs
+if snm_value eq snm_value
+  echo "test snm_long_curve: fail"
+else
+  echo "test snm_long_curve: pass"
+end
+
+* a 0.3 V step up at 0.3 V folds the rotated curve back on itself
+let snm_f2 = curve
+source $ROOT/benches/measure/butterfly_snm.ngs
+let snm_f1 = curve + 0.3 * (x ge 0.3)
+source $ROOT/benches/measure/butterfly_snm.ngs
+if snm_value eq snm_value
+  echo "test snm_curve_turns_back: fail"
+else
+  echo "test snm_curve_turns_back: pass"
+end
+
 let big = 1e300 * 1e300
+let snm_f1 = curve
 let snm_f2 = curve
 source $ROOT/benches/measure/butterfly_snm.ngs
 let snm_f2[300] = big - big
@@ -85,9 +109,10 @@ else
   echo "test snm_nan_point: pass"
 end
 
+* an output stuck at 0.4 V never falls through the middle of the sweep
 let snm_f2 = curve
 source $ROOT/benches/measure/butterfly_snm.ngs
-let snm_f1 = x * 0 + 1
+let snm_f1 = x * 0 + 0.4
 source $ROOT/benches/measure/butterfly_snm.ngs
 if snm_value eq snm_value
   echo "test snm_no_crossing: fail"

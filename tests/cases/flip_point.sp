@@ -52,6 +52,16 @@ let flip_x = x[100, 0]
 let flip_y = abs(2 * flip_x - 1)
 source $ROOT/benches/measure/flip_point.ngs
 if abs(first_up - 0.25) lt 1e-6 and abs(flip_at - 0.75) lt 1e-6
+  echo "test flip_both_directions: pass"
+else
+  echo "test flip_both_directions: fail"
+end
+
+* a sawtooth falls through 0.5 at 0.25 and again at 0.75, the first one counts
+let flip_x = x
+let flip_y = 1 - 2 * (x - 0.5 * (x ge 0.5))
+source $ROOT/benches/measure/flip_point.ngs
+if abs(flip_at - 0.25) lt 1e-6
   echo "test flip_first_crossing: pass"
 else
   echo "test flip_first_crossing: fail"
@@ -71,9 +81,10 @@ else
   echo "test flip_never_crosses: pass"
 end
 
+* starts below the level, rises, then falls through it at 0.8335
 let flip_y = 1.2 - 2 * x
 source $ROOT/benches/measure/flip_point.ngs
-let flip_y = 2 * x - 0.2
+let flip_y = 1 - abs(2 * x - 1)
 source $ROOT/benches/measure/flip_point.ngs
 if flip_at eq flip_at
   echo "test flip_starts_past_level: fail"
