@@ -47,7 +47,7 @@ vdin15 din_l15 0 0
 
 .control
 set project_root = $ROOT
-tran 100p 40n 0 200p
+tran 100p 40n 0 100p
 let leak_vdd = v(vdd)[0]
 let leak_big = 1e308 * 10
 

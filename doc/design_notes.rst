@@ -66,3 +66,18 @@ amplifier's own runs). The output latch listens through an inverter on
 each sense node and takes nothing while both are high, so an inverter that
 tripped at mid-rail could see both sides low for a moment. The inverters
 were skewed to trip near 0.4 vdd before any macro run showed a fault.
+
+Write margin sweep in DC gave optimistic figures
+------------------------------------------------
+
+The first write_margin bench swept the wordline of 128 cells with ``.dc``.
+When Newton failed at one cell's flip, ngspice restarted the point from
+scratch and every cell still holding 1 fell into the written state. In one
+draw 113 of 128 cells seemed to flip at the same wordline voltage, which
+read as a mean of 340 mV and a sigma of 4.6 mV against a true 315 mV and
+18.6 mV. A shared wordline node also let one flip kick its neighbours over.
+Each cell now has its own wordline resistor, and the wordline is ramped over
+200 ns in a transient with .ic holding the stored 1. On the same draw this
+reads each flip 6.8 mV (plus or minus 0.6 mV) later than a clean DC sweep,
+which errs on the safe side. A clean DC sweep with ngspice's restarts turned
+off took 33 to 142 s a run, against 10 to 13 s for the ramp.
