@@ -34,6 +34,7 @@ PYTHON ?= python3
 generate:
 	$(PYTHON) scripts/gen_array.py
 	$(PYTHON) scripts/gen_stimulus.py
+	$(PYTHON) scripts/gen_margin_cells.py
 
 # Measurement and controller tests
 test: $(CTRL_COSIM)
