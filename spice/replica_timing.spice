@@ -42,8 +42,8 @@ xpsa4 saeb2 sae1 vdd vdd sg13_lv_pmos w=5.00u l=0.13u
 xnsa5 sae saeb2 vss vss sg13_lv_nmos w=8.00u l=0.13u
 xpsa5 sae saeb2 vdd vdd sg13_lv_pmos w=16.0u l=0.13u
 
-* Write pulse extension. Long devices delay done by about 0.35 ns at tt, time
-* for a cell at sf and -20 C to flip once its bitline is low. The shortest
+* Write pulse extension. Long devices delay done by about 0.6 ns at sf, -20 C,
+* time for a cell there to flip once its bitline is low. The shortest
 * pulse under mismatch must outlast the mean plus 4 sigma flip time of a
 * mismatched cell at sf and ss, 1.08 V, -20 C.
 xnd1 doned1 done vss vss sg13_lv_nmos w=0.30u l=0.50u
