@@ -81,3 +81,30 @@ Each cell now has its own wordline resistor, and the wordline is ramped over
 reads each flip 6.8 mV (plus or minus 0.6 mV) later than a clean DC sweep,
 which errs on the safe side. A clean DC sweep with ngspice's restarts turned
 off took 33 to 142 s a run, against 10 to 13 s for the ramp.
+
+Operating point lost under mismatch
+-----------------------------------
+
+In the first full sign-off run, 8 of the 40 bitline_split runs (samples 1
+at tt, 1, 4 and 6 at ss, 4 and 6 at sf, 2 and 7 at fs) gave no value within
+their 5 minutes. Sample 1 at tt, rerun alone from its sign-off deck, was
+still in true gmin stepping after dynamic gmin stepping had failed. The
+others took about a minute each. The cause is nodes with no DC path but junction leakage, such
+as the node between the two off devices of each write driver stack whose
+data input is low, or the tail of each sense amplifier while sae is low,
+which sits wherever the leakage of its off tail device meets the
+subthreshold current of the latch devices above it. Nodesets on the output
+latches did not help (tried on sample 1 at tt). With rshunt=1e12 in the
+simulator options (1 Tohm from every node to ground) that sample and two
+others converged in the usual time, but sample 1 at ss, -20 C, where the
+leakage is lowest, still did not. rshunt=1e12 with itl1=1000, and
+rshunt=1e10, were still stepping after 160 s. rshunt=1e9 converged in 79 s
+with a split of 635 mV.
+
+Both configurations now use rshunt=1e9. It draws about 1.2 nA from every
+node at vdd, which is three orders below the cell read current and moves a
+floating bitline by under 0.1 mV in a read. It does not pass through the
+array's own ground, where standby leakage is read, but it does add about
+20 fJ to the read energy, under 1 % of the figure. The split bench now has
+10 minutes a run, because the runs stretch to 3 to 4 minutes when seven
+share the machine.

@@ -76,11 +76,13 @@ specification added the last three rows.
        write_margin sweep gives the cell unlimited time, and the function
        benches use nominal cells.
      - High
-     - A transient bench must write mismatched cells through the real
-       driver and bitline load at sf and ss, 1.08 V, -20 C, and hold the
-       mean plus 4 sigma flip time below the shortest mismatched pulse.
-     - Not built yet. The rule is written beside the write delay chain in
-       replica_timing, and the case is on the pending list.
+     - The write_pulse bench writes 128 mismatched cells through the real
+       drivers, bitline load and self-timed pulse at sf and ss, 1.08 V,
+       -20 C, and the project's own row holds the shortest pulse above the
+       mean plus 4 sigma flip time. The first runs gave more than 1 ns of
+       slack at both corners, so no circuit changed.
+     - write_pulse row, 4 samples at sf and ss, and
+       tests/cases/write_slack.sp.
    * - Read access leaves out the routed controller's clock tree and
        output buffers, which can add 0.3 to 0.5 ns at ss.
      - Medium
