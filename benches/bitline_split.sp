@@ -7,6 +7,10 @@ vvss vss 0 0
 .include $ROOT/benches/macro.inc
 .include $ROOT/benches/pins.inc
 .include $ROOT/benches/state/split.ic
+* The run starts from this state without an operating point. Under mismatch
+* the operating point of the whole macro with its cells held by .ic often
+* failed to converge at ss, -20 C.
+.include $ROOT/benches/state/idle.ic
 .include $ROOT/benches/state/cells.save
 .save v(bl0) v(bl1) v(bl2) v(bl3) v(bl4) v(bl5) v(bl6) v(bl7)
 .save v(bl8) v(bl9) v(bl10) v(bl11) v(bl12) v(bl13) v(bl14) v(bl15)
@@ -15,7 +19,7 @@ vvss vss 0 0
 .save v(xperiphery.sae)
 
 * launch from a flop-like source, the controller's typical output resistance
-vlaunch launch_source 0 pwl(0 0 1n 0 1.1n {vdd} 5n {vdd} 5.1n 0)
+vlaunch launch_source 0 pwl(0 0 2n 0 2.1n {vdd} 6n {vdd} 6.1n 0)
 rlaunch launch_source launch 2.7k
 
 * word 0, read
@@ -44,7 +48,7 @@ vdin15 din_l15 0 0
 
 .control
 set project_root = $ROOT
-tran 10p 7n 0 50p
+tran 10p 8n 0 50p uic
 let split_vdd = v(vdd)[0]
 let split_big = 1e308 * 10
 

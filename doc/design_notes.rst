@@ -89,22 +89,26 @@ In the first full sign-off run, 8 of the 40 bitline_split runs (samples 1
 at tt, 1, 4 and 6 at ss, 4 and 6 at sf, 2 and 7 at fs) gave no value within
 their 5 minutes. Sample 1 at tt, rerun alone from its sign-off deck, was
 still in true gmin stepping after dynamic gmin stepping had failed. The
-others took about a minute each. The cause is nodes with no DC path but junction leakage, such
-as the node between the two off devices of each write driver stack whose
-data input is low, or the tail of each sense amplifier while sae is low,
-which sits wherever the leakage of its off tail device meets the
-subthreshold current of the latch devices above it. Nodesets on the output
-latches did not help (tried on sample 1 at tt). With rshunt=1e12 in the
-simulator options (1 Tohm from every node to ground) that sample and two
-others converged in the usual time, but sample 1 at ss, -20 C, where the
-leakage is lowest, still did not. rshunt=1e12 with itl1=1000, and
-rshunt=1e10, were still stepping after 160 s. rshunt=1e9 converged in 79 s
-with a split of 635 mV.
+others took about a minute each.
 
-Both configurations now use rshunt=1e9. It draws about 1.2 nA from every
-node at vdd, which is three orders below the cell read current and moves a
-floating bitline by under 0.1 mV in a read. It does not pass through the
-array's own ground, where standby leakage is read, but it does add about
-20 fJ to the read energy, under 1 % of the figure. The split bench now has
-10 minutes a run, because the runs stretch to 3 to 4 minutes when seven
-share the machine.
+We first suspected nodes with no DC path but junction leakage, such as the
+node between the two off devices of each write driver stack or the tail of
+each sense amplifier while sae is low. rshunt=1e12 (1 Tohm from every node
+to ground) let sample 1 at tt converge, but not sample 1 at ss, -20 C,
+which needed rshunt=1e9. In the next full run with rshunt=1e9, samples 2,
+3, 6, 7 and 8 at ss still failed, and three others had not converged when
+the run was stopped. On sample 2 at ss, nodesets on the sense tails and
+write driver nodes, nodesets instead of .ic on the cells, and gmin=1e-10
+were all still stepping after two minutes, while the same deck with its .ic
+lines removed converged in 60 s. The trouble is the operating point of the
+whole macro with its 512 storage nodes held under mismatch, not one block.
+
+bitline_split therefore starts from a stated idle state with ``uic``: the
+cells from their state file, the bitlines and rbl at vdd, every wordline
+low and its driver's input high (benches/state/idle.ic, generated with the
+array). Every other node starts at 0 V and settles within the first
+nanosecond, and launch rises at 2 ns. All 40 runs then gave a value, 520 to
+760 mV, in 18 s of CPU each, and rshunt was taken out again. The split
+bench keeps 10 minutes a run, because the runs stretch to 3 to 4 minutes
+when seven share the machine. The other macro benches have no mismatch, or
+(write_pulse) converged in every run, and keep their operating point.

@@ -78,6 +78,17 @@ def state_ic(pattern):
     return "".join(lines)
 
 
+def idle_ic():
+    """Precharged and idle periphery, for benches that start without an operating point."""
+    lines = [HEADER, "* bitlines precharged, every wordline and its driver off\n"]
+    for c in range(BITS):
+        lines.append(f".ic v(bl{c})={{vdd}} v(blb{c})={{vdd}}\n")
+    lines.append(".ic v(rbl)={vdd} v(rwl)=0 v(xperiphery.xrowrep.wlb)={vdd}\n")
+    for r in range(WORDS):
+        lines.append(f".ic v(wl{r})=0 v(xperiphery.xrow{r}.wlb)={{vdd}}\n")
+    return "".join(lines)
+
+
 def state_expect(pattern):
     """Control lines setting state_expect to +1 for a stored 1, -1 for a 0."""
     lines = ["*ng_script\n", HEADER,
@@ -120,6 +131,7 @@ def main():
         (state / f"{pattern}.ic").write_text(state_ic(pattern))
         (state / f"{pattern}.ngs").write_text(state_expect(pattern))
     (state / "cells.ngs").write_text(cell_readout())
+    (state / "idle.ic").write_text(idle_ic())
     (state / "cells.save").write_text(cell_saves())
 
 
