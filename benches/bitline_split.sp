@@ -67,18 +67,13 @@ while split_column lt 16
   let split_column = split_column + 1
 end
 
-* word 0 holds 0x5555, so even columns read 1
-let split_expect = vector(16) * 0
-let split_column = 0
-while split_column lt 16
-  let split_expect[split_column] = 1 - 2 * (split_column - 2 * floor(split_column / 2))
-  let split_column = split_column + 1
-end
+* word 0 of the stored pattern is what each column reads
+source $project_root/benches/state/split.ngs
+let split_expect = state_expect[0, 15]
 source $project_root/benches/measure/split.ngs
 
 * the read must leave every cell as it was
 source $project_root/benches/state/cells.ngs
-source $project_root/benches/state/split.ngs
 let state_vdd = split_vdd
 source $project_root/benches/measure/state_check.ngs
 if state_ok ne 1

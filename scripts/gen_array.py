@@ -7,8 +7,8 @@ WORDS = 16
 BITS = 16
 
 # Replica cells on rwl. Four discharge rbl about four times faster than a
-# data cell discharges its bitline, which leaves 150 to 250 mV of split on
-# the data bitlines when the detector trips.
+# data cell discharges its bitline. The split at sae comes out far above the
+# 150 to 250 mV aimed for, because of the delay from the detector to sae.
 REPLICA_ON = 4
 
 # Assumed cell pitch until the array is drawn, and wire capacitance from the
