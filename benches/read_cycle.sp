@@ -3,8 +3,10 @@
 vvdd vdd 0 {vdd}
 vvss vss 0 0
 
-* sram_periphery is no leaf cell of the library, so the deck reads it
+* sram_periphery and the array wire estimate are no leaf cells of the library,
+* so the deck reads them
 .include $ROOT/spice/sram_periphery.spice
+.include $ROOT/spice/sram_array_wires.spice
 .include $ROOT/benches/macro.inc
 .include $ROOT/benches/controller.inc
 .include $ROOT/benches/pins.inc

@@ -11,8 +11,8 @@ BITS = 16
 # 150 to 250 mV aimed for, because of the delay from the detector to sae.
 REPLICA_ON = 4
 
-# Assumed cell pitch until the array is drawn, and wire capacitance from the
-# kit's Metal1 and Metal2 area and fringe figures plus neighbour coupling
+# Cell pitch and wire capacitance from the kit's Metal1 and Metal2 area and
+# fringe figures plus neighbour coupling, for the schematic's wire estimate
 CELL_WIDTH_UM = 2.4
 CELL_HEIGHT_UM = 1.5
 WIRE_FF_PER_UM = 0.2
@@ -54,16 +54,30 @@ def array_netlist():
         gate = "rwl" if r < REPLICA_ON else "vss"
         lines.append(f"xrep{r} rbl vdd {gate} vdd vss sram_replica_cell\n")
 
-    lines.append(f"* wire load, {CELL_WIDTH_UM} um x {CELL_HEIGHT_UM} um cell pitch"
-                 f" at {WIRE_FF_PER_UM} fF/um\n")
-    for c in range(BITS):
-        lines.append(f"cbl{c} bl{c} vss {column_ff:.2f}f\n")
-        lines.append(f"cblb{c} blb{c} vss {column_ff:.2f}f\n")
-    lines.append(f"crbl rbl vss {column_ff:.2f}f\n")
-    for r in range(WORDS):
-        lines.append(f"cwl{r} wl{r} vss {row_ff:.2f}f\n")
-    lines.append(f"crwl rwl vss {column_ff:.2f}f\n")
     lines.append(".ends sram_array\n")
+    return "".join(lines)
+
+
+def wires_netlist():
+    """Estimated wire load of the array, scaled by the deck parameter wire_scale."""
+    column_ff = WORDS * CELL_HEIGHT_UM * WIRE_FF_PER_UM
+    row_ff = BITS * CELL_WIDTH_UM * WIRE_FF_PER_UM
+    wl = " ".join(f"wl{r}" for r in range(WORDS))
+    bl = " ".join(f"bl{c}" for c in range(BITS))
+    blb = " ".join(f"blb{c}" for c in range(BITS))
+    lines = [HEADER, f"* Wire load of the array, {CELL_WIDTH_UM} um x {CELL_HEIGHT_UM} um cell pitch"
+             f" at {WIRE_FF_PER_UM} fF/um.\n",
+             "* The drawn array's extraction carries its own wires, so macro.inc sets\n",
+             "* wire_scale to 0 and only schematic comparisons raise it to 1.\n"]
+    lines.append(f".subckt sram_array_wires {wl} rwl {bl} {blb} rbl vss\n")
+    for c in range(BITS):
+        lines.append(f"cbl{c} bl{c} vss {{wire_scale * {column_ff * 1e-15:.3e}}}\n")
+        lines.append(f"cblb{c} blb{c} vss {{wire_scale * {column_ff * 1e-15:.3e}}}\n")
+    lines.append(f"crbl rbl vss {{wire_scale * {column_ff * 1e-15:.3e}}}\n")
+    for r in range(WORDS):
+        lines.append(f"cwl{r} wl{r} vss {{wire_scale * {row_ff * 1e-15:.3e}}}\n")
+    lines.append(f"crwl rwl vss {{wire_scale * {column_ff * 1e-15:.3e}}}\n")
+    lines.append(".ends sram_array_wires\n")
     return "".join(lines)
 
 
@@ -125,6 +139,7 @@ def cell_saves():
 
 def main():
     (ROOT / "spice" / "sram_array.spice").write_text(array_netlist())
+    (ROOT / "spice" / "sram_array_wires.spice").write_text(wires_netlist())
     state = ROOT / "benches" / "state"
     state.mkdir(exist_ok=True)
     for pattern in ("checkerboard", "inverse", "split", "half_inverse"):
