@@ -35,16 +35,18 @@ let m4s_samples = pair_snm * 1000
 source $ROOT/benches/measure/mean_4sigma.ngs
 
 * A pair with one lobe loses its data on a read, and one such pair can still
-* leave mean - 4 sigma above the limit, so it voids the figure.
+* leave mean - 4 sigma above the limit, so the figure falls to that pair's
+* margin, which is zero or below.
 let stable_pairs = mean(pair_snm gt 0) * 128
 let unstable_pairs = 128 - stable_pairs
+let worst_pair = vecmin(pair_snm) * 1000
 if unstable_pairs gt 0
-  let void = 1e300 * 1e300
-  let m4s_value = void - void
+  if worst_pair lt m4s_value
+    let m4s_value = worst_pair
+  end
 end
 
 * figures
-let worst_pair = vecmin(pair_snm) * 1000
 if m4s_value eq m4s_value
   echo "snm_m4s_mv = $&m4s_value"
 else
