@@ -29,7 +29,7 @@ clean:
 # Generated netlist, cell states and stimulus
 PYTHON ?= python3
 
-.PHONY: generate test typical signoff check
+.PHONY: generate test typical signoff check layout plots
 
 generate:
 	$(PYTHON) scripts/gen_array.py
@@ -44,8 +44,20 @@ test: $(CTRL_COSIM)
 typical: $(CTRL_COSIM)
 	signoff sim signoff/sram16x16.toml macro_function --corner tt
 
+# Drawn array; the GDS stays under build/
+PYTHON_EXE ?= /opt/eda/bin/python3
+LAYOUT_GDS := $(BUILD)/layout/sram_array.gds
+
+layout:
+	mkdir -p $(BUILD)/layout
+	$(PYTHON_EXE) layout/sram_array.py $(LAYOUT_GDS)
+
+# Layout picture for the datasheet
+plots: layout
+	$(PYTHON_EXE) scripts/plot_layout.py $(LAYOUT_GDS) doc/plots/sram_array_layout.png
+
 # Both configurations side by side. Each log ends with the verdict line.
-signoff: $(CTRL_COSIM)
+signoff: $(CTRL_COSIM) layout
 	mkdir -p $(BUILD)
 	signoff run -j 7 signoff/sram16x16.toml > $(BUILD)/signoff_sram16x16.log 2>&1 & macro=$$!; \
 	signoff run -j 1 signoff/sram_array.toml > $(BUILD)/signoff_sram_array.log 2>&1 & array=$$!; \
@@ -53,4 +65,4 @@ signoff: $(CTRL_COSIM)
 	cat $(BUILD)/signoff_sram16x16.log $(BUILD)/signoff_sram_array.log; \
 	test $$macro_status -eq 0 && test $$array_status -eq 0
 
-check: test signoff
+check: layout test signoff
