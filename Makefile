@@ -54,3 +54,11 @@ signoff: $(CTRL_COSIM)
 	test $$macro_status -eq 0 && test $$array_status -eq 0
 
 check: test signoff
+
+# Our own measurement of LU.b and the wide-metal spacing rules on the array
+PYTHON_EXE ?= /opt/eda/bin/python3
+
+.PHONY: rules
+
+rules:
+	$(PYTHON_EXE) layout/rules.py build/layout/sram_array.gds sram_array
