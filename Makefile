@@ -65,4 +65,10 @@ signoff: $(CTRL_COSIM) layout
 	cat $(BUILD)/signoff_sram16x16.log $(BUILD)/signoff_sram_array.log; \
 	test $$macro_status -eq 0 && test $$array_status -eq 0
 
-check: layout test signoff
+# Our own measurement of LU.b and the wide-metal spacing rules on the array
+.PHONY: rules
+
+rules: layout
+	$(PYTHON_EXE) layout/rules.py $(LAYOUT_GDS) sram_array
+
+check: layout rules test signoff
