@@ -74,17 +74,41 @@ source $project_root/benches/state/split.ngs
 let split_expect = state_expect[0, 15]
 source $project_root/benches/measure/split.ngs
 
+* lowest point of each bitline from launch to the end of the run
+let low_from = split_big - split_big
+meas tran low_from when v(launch)=$&split_half rise=1
+let low_bl = vector(16) * 0
+let low_blb = vector(16) * 0
+let split_column = 0
+while split_column lt 16
+  let split_now = split_big - split_big
+  meas tran split_now min v(bl$&split_column) from=$&low_from to=8n
+  let low_bl[split_column] = split_now
+  let split_now = split_big - split_big
+  meas tran split_now min v(blb$&split_column) from=$&low_from to=8n
+  let low_blb[split_column] = split_now
+  let split_column = split_column + 1
+end
+let low_expect = split_expect
+source $project_root/benches/measure/bitline_low.ngs
+
 * the read must leave every cell as it was
 source $project_root/benches/state/cells.ngs
 let state_vdd = split_vdd
 source $project_root/benches/measure/state_check.ngs
 if state_ok ne 1
   let split_mv = split_big - split_big
+  let bitline_low_mv = split_mv
 end
 if split_mv eq split_mv
   echo "split_mv = $&split_mv"
 else
   echo "split_mv = nan"
+end
+if bitline_low_mv eq bitline_low_mv
+  echo "bitline_low_mv = $&bitline_low_mv"
+else
+  echo "bitline_low_mv = nan"
 end
 .endc
 .end

@@ -37,6 +37,10 @@ while cycle_bit lt 16
 end
 source $project_root/benches/measure/access.ngs
 
+* rising and falling bits apart, by the data of the second read
+let access_sense = bits_expect[16, 31]
+source $project_root/benches/measure/access_edges.ngs
+
 * energy drawn from vdd over the second cycle, leakage included
 let cycle_end = cycle_edge + stim_period
 let cycle_charge = cycle_big - cycle_big
@@ -64,13 +68,19 @@ end
 let bits_vdd = cycle_vdd
 source $project_root/benches/measure/bits.ngs
 
+let cycle_valid = 1
 if state_ok ne 1
-  let access_ns = cycle_big - cycle_big
-  let energy_pj = cycle_big - cycle_big
+  let cycle_valid = 0
 end
 if bits_correct ne 32
+  let cycle_valid = 0
+end
+if cycle_valid ne 1
   let access_ns = cycle_big - cycle_big
-  let energy_pj = cycle_big - cycle_big
+  let access_rise_ns = access_ns
+  let access_fall_ns = access_ns
+  let access_skew_pct = access_ns
+  let energy_pj = access_ns
 end
 if access_ns eq access_ns
   echo "access_ns = $&access_ns"
@@ -81,6 +91,15 @@ if energy_pj eq energy_pj
   echo "energy_pj = $&energy_pj"
 else
   echo "energy_pj = nan"
+end
+if access_skew_pct eq access_skew_pct
+  echo "access_rise_ns = $&access_rise_ns"
+  echo "access_fall_ns = $&access_fall_ns"
+  echo "access_skew_pct = $&access_skew_pct"
+else
+  echo "access_rise_ns = nan"
+  echo "access_fall_ns = nan"
+  echo "access_skew_pct = nan"
 end
 .endc
 .end
