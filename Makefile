@@ -56,10 +56,14 @@ layout:
 plots: layout
 	$(PYTHON_EXE) scripts/plot_layout.py $(LAYOUT_GDS) doc/plots/sram_array_layout.png
 
-# Both configurations side by side. Each log ends with the verdict line.
+# Both configurations side by side. Each log ends with the verdict line. The
+# array's configuration is light and takes one core, the macro's the rest.
+CORES := $(shell nproc)
+MACRO_JOBS := $(shell n=$(CORES); test $$n -gt 2 && echo $$((n - 1)) || echo $$n)
+
 signoff: $(CTRL_COSIM) layout
 	mkdir -p $(BUILD)
-	signoff run -j 7 signoff/sram16x16.toml > $(BUILD)/signoff_sram16x16.log 2>&1 & macro=$$!; \
+	signoff run -j $(MACRO_JOBS) signoff/sram16x16.toml > $(BUILD)/signoff_sram16x16.log 2>&1 & macro=$$!; \
 	signoff run -j 1 signoff/sram_array.toml > $(BUILD)/signoff_sram_array.log 2>&1 & array=$$!; \
 	wait $$macro; macro_status=$$?; wait $$array; array_status=$$?; \
 	cat $(BUILD)/signoff_sram16x16.log $(BUILD)/signoff_sram_array.log; \
@@ -72,3 +76,8 @@ rules: layout
 	$(PYTHON_EXE) layout/rules.py $(LAYOUT_GDS) sram_array
 
 check: layout rules test signoff
+
+# Schematic against extracted array at tt and ss, -20 C, outside CI
+.PHONY: compare
+compare: $(CTRL_COSIM) layout
+	$(PYTHON) scripts/compare.py -j $(CORES)

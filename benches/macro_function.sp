@@ -12,7 +12,7 @@ vvss vss 0 0
 .include $ROOT/benches/pins.inc
 .include $ROOT/benches/stimulus/function.inc
 .include $ROOT/benches/state/inverse.ic
-.include $ROOT/benches/state/cells.save
+.include $ROOT/benches/state/cells_probe.inc
 
 .control
 set project_root = $ROOT

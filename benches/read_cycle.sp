@@ -12,7 +12,7 @@ vvss vss 0 0
 .include $ROOT/benches/pins.inc
 .include $ROOT/benches/stimulus/read_cycle.inc
 .include $ROOT/benches/state/checkerboard.ic
-.include $ROOT/benches/state/cells.save
+.include $ROOT/benches/state/cells_probe.inc
 
 .control
 set project_root = $ROOT

@@ -9,7 +9,7 @@ vvss vss 0 0
 .include $ROOT/benches/macro.inc
 .include $ROOT/benches/pins.inc
 .include $ROOT/benches/state/checkerboard.ic
-.include $ROOT/benches/state/cells.save
+.include $ROOT/benches/state/cells_probe.inc
 
 * Launch from a flop-like source, the controller's typical output resistance.
 * cycle_done is left open, so the replica ends each write on its own.
@@ -86,7 +86,7 @@ while row lt 8
   let column = 0
   while column lt 16
     let pulse_cross = pulse_big - pulse_big
-    meas tran pulse_cross when v(xarray.xr{$&row}c{$&column}.q)=v(xarray.xr{$&row}c{$&column}.qb) td=$&pulse_start
+    meas tran pulse_cross when v(cell_r{$&row}c{$&column})=0 td=$&pulse_start
     let slack_flip[16 * row + column] = pulse_cross - pulse_rise
     let column = column + 1
   end
