@@ -13,6 +13,7 @@ vvss vss 0 0
 * the operating point of the whole macro with its cells held by .ic often
 * failed to converge at ss, -20 C.
 .include $ROOT/benches/state/idle.ic
+.include $ROOT/benches/state/outputs.ic
 .include $ROOT/benches/state/cells_probe.inc
 .save v(bl0) v(bl1) v(bl2) v(bl3) v(bl4) v(bl5) v(bl6) v(bl7)
 .save v(bl8) v(bl9) v(bl10) v(bl11) v(bl12) v(bl13) v(bl14) v(bl15)

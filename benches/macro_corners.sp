@@ -12,6 +12,7 @@ vvss vss 0 0
 .include $ROOT/benches/pins.inc
 .include $ROOT/benches/stimulus/corners.inc
 .include $ROOT/benches/state/inverse.ic
+.include $ROOT/benches/state/outputs.ic
 .include $ROOT/benches/state/cells_probe.inc
 
 .control

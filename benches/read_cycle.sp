@@ -12,6 +12,7 @@ vvss vss 0 0
 .include $ROOT/benches/pins.inc
 .include $ROOT/benches/stimulus/read_cycle.inc
 .include $ROOT/benches/state/checkerboard.ic
+.include $ROOT/benches/state/outputs.ic
 .include $ROOT/benches/state/cells_probe.inc
 
 .control
@@ -47,6 +48,14 @@ let cycle_charge = cycle_big - cycle_big
 meas tran cycle_charge integ i(vvdd) from=$&cycle_edge to=$&cycle_end
 let energy_pj = -1e12 * cycle_charge * cycle_vdd
 
+* vdd current at idle, over a nanosecond that ends half a nanosecond before
+* the first clock edge
+let idle_from = stim_first - 1.5e-9
+let idle_to = stim_first - 0.5e-9
+let idle_charge = cycle_big - cycle_big
+meas tran idle_charge integ i(vvdd) from=$&idle_from to=$&idle_to
+let idle_ua = -1e6 * idle_charge / (idle_to - idle_from)
+
 * cells unchanged and both reads right
 source $project_root/benches/state/cells.ngs
 source $project_root/benches/state/checkerboard.ngs
@@ -81,6 +90,7 @@ if cycle_valid ne 1
   let access_fall_ns = access_ns
   let access_skew_pct = access_ns
   let energy_pj = access_ns
+  let idle_ua = access_ns
 end
 if access_ns eq access_ns
   echo "access_ns = $&access_ns"
@@ -91,6 +101,11 @@ if energy_pj eq energy_pj
   echo "energy_pj = $&energy_pj"
 else
   echo "energy_pj = nan"
+end
+if idle_ua eq idle_ua
+  echo "idle_ua = $&idle_ua"
+else
+  echo "idle_ua = nan"
 end
 if access_skew_pct eq access_skew_pct
   echo "access_rise_ns = $&access_rise_ns"

@@ -17,6 +17,7 @@ xarray wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 rwl
 + sram_array
 .include $ROOT/benches/pins.inc
 .include $ROOT/benches/state/checkerboard.ic
+.include $ROOT/benches/state/outputs.ic
 .include $ROOT/benches/state/cells_probe.inc
 .save i(vvss_array) i(vvdd_array)
 

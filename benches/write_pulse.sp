@@ -9,6 +9,7 @@ vvss vss 0 0
 .include $ROOT/benches/macro.inc
 .include $ROOT/benches/pins.inc
 .include $ROOT/benches/state/checkerboard.ic
+.include $ROOT/benches/state/outputs.ic
 .include $ROOT/benches/state/cells_probe.inc
 
 * Launch from a flop-like source, the controller's typical output resistance.

@@ -13,7 +13,7 @@ BENCHES = ["read_cycle", "bitline_split"]
 
 # corner name, extra conditions, label
 CONDITIONS = [
-    ("tt", [], "tt, 1.2 V, 27 C"),
+    ("tt", ["temp=27"], "tt, 1.2 V, 27 C"),
     ("ss", ["temp=-20"], "ss, 1.08 V, -20 C"),
 ]
 

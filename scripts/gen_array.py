@@ -104,6 +104,16 @@ def idle_ic():
     return "".join(lines)
 
 
+def outputs_ic():
+    """Output latches holding dout low. With no mismatch the operating point
+    leaves each latch at its balance point, where its buffer draws crossbar
+    current until the latch drifts off."""
+    lines = [HEADER, "* every output latch holding dout low\n"]
+    for c in range(BITS):
+        lines.append(f".ic v(xperiphery.xout{c}.hold)=0 v(xperiphery.xout{c}.hold_b)={{vdd}}\n")
+    return "".join(lines)
+
+
 def state_expect(pattern):
     """Control lines setting state_expect to +1 for a stored 1, -1 for a 0."""
     lines = ["*ng_script\n", HEADER,
@@ -156,6 +166,7 @@ def main():
         (state / f"{pattern}.ngs").write_text(state_expect(pattern))
     (state / "cells.ngs").write_text(cell_readout())
     (state / "idle.ic").write_text(idle_ic())
+    (state / "outputs.ic").write_text(outputs_ic())
     (state / "cells_probe.inc").write_text(cell_probes())
 
 
