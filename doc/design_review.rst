@@ -4,7 +4,9 @@ Design review
 The plan of the macro was reviewed before design work by working concrete
 cases through it. The table keeps each fault that held, what was done about
 it and the run or test that covers it. A second reading of the plan and the
-specification added the last three rows.
+specification added the three rows on the write pulse, the controller's
+delay and the offset search. The review of the first transistor macro and
+of the revised plan added the rows after those.
 
 .. list-table::
    :header-rows: 1
@@ -21,7 +23,7 @@ specification added the last three rows.
      - sram_replica_cell has its rbl-side node wired to hold 0, its
        wordline is rwl or vss, and rwl runs down the replica column.
      - macro_function and macro_corners, whose state files set the data
-       cells only. LVS of the drawn array is not built yet (pending).
+       cells only, and LVS of the drawn array with its replica column.
    * - Writes left open while the next cycle's inputs move: word 0 takes
        the data meant for word 1 at ss.
      - High
@@ -43,8 +45,8 @@ specification added the last three rows.
      - High
      - benches/macro.inc instantiates sram_periphery and sram_array at the
        top of every macro deck, so every state path starts at xarray.
-     - Every macro deck today. The runs on the extracted array are not
-       built yet (pending).
+     - Every macro deck, which simulates the extracted array through the
+       same top-level instance.
    * - Standby leakage measured on metastable, perfectly symmetric cells.
      - Medium
      - A generated state file sets every storage node by .ic, and every
@@ -101,3 +103,50 @@ specification added the last three rows.
        set. Runs under signoff carry a fixed seed and kept the same
        amplifier in every one of more than 300 runs.
      - sa_offset at every corner, and tests/cases/offset_search_identity.sp.
+   * - The controller has no reset, so every output is unknown in Icarus
+       until the first enabled edge. A reset that cleared the input
+       registers at once would drop we_l inside a write and fire sae on
+       bitlines that the write drivers still hold low.
+     - Medium
+     - rst_n must clear launch at once and the input registers at the next
+       rising edge, and the macro benches must hold it low across one edge.
+     - Not built yet. The controller's reset comes with its flow and timing,
+       and controller_reset and controller_bench are on the pending list.
+   * - The launch in the macro benches crosses later than the flop's
+       Liberty delay, which is also taken at the wrong temperature for the
+       ss and sf corners, so a model starting from Liberty would be short
+       by about 6% of access.
+     - Medium
+     - The controller stage must be a transistor run of the routed
+       clk-to-launch path at each corner, with the bridge's half ramp and
+       the launch net's RC taken off the d_cosim delay.
+     - Not built yet. It waits for the routed controller and is on the
+       pending list with the controller's clock tree.
+   * - Drawing the array would strip the estimated wire loads from every
+       schematic run, so a comparison would count all wiring as extraction
+       error.
+     - Medium
+     - gen_array.py writes the loads as the subcircuit sram_array_wires,
+       which benches/macro.inc instantiates at a scale of 0 by default and
+       1 in the schematic runs of make compare.
+     - make compare's table in the README.
+   * - The model's energy misses the data columns, which swing 16
+       bitlines in every read and write.
+     - Low
+     - The timed model must add a data-column run for a read and a write
+       at each corner, counted 16 times.
+     - Not built yet. The timed model is on the pending list.
+   * - Leakage per bit is two to three times that of the kit's compiled
+       SRAM at its own conditions, though the limit is met by far.
+     - Low
+     - None in this revision. The cell's device lengths are weighed against
+       read current and SNM in a later one.
+     - standby_leakage in both configurations. The comparison in the
+       datasheet is not built yet (pending).
+   * - The planned cell fault (pull-up and access widths swapped) leaves
+       write_margin met, because the long pull-up is weak either way.
+     - Medium
+     - The cell fault swaps the pull-down and access widths instead, which
+       drives the read SNM negative.
+     - The cell_pulldown_access_swap fault, rerun by signoff's faults check
+       on read_snm.
