@@ -112,3 +112,44 @@ nanosecond, and launch rises at 2 ns. All 40 runs then gave a value, 520 to
 bench keeps 10 minutes a run, because the runs stretch to 3 to 4 minutes
 when seven share the machine. The other macro benches have no mismatch, or
 (write_pulse) converged in every run, and keep their operating point.
+
+Cell probes lost on the extracted array
+---------------------------------------
+
+Magic writes the drawn array flat, so the storage node that the schematic
+calls ``xarray.xr0c0.q`` is ``xarray.xr0c0_q`` in the extracted netlist.
+signoff renames such paths in the deck's own lines and in files that the
+deck includes, but not in files that ``.control`` reads with ``source``.
+The state check read each cell through such a file, found no vector and
+voided every figure of the first extracted run of read_cycle. gen_array.py
+now writes benches/state/cells_probe.inc, a top-level behavioural source
+per cell (``cell_r0c0`` = q - qb) that the decks include, so the paths are
+renamed and ``.control`` reads the same probe names on both views.
+
+Extracted runs timed out
+------------------------
+
+The extracted array adds 5,590 capacitors, most of them between
+neighbouring nets. With ngspice's default sparse solver, read_cycle at tt
+on the extracted array (commit 8d416ad) took 306 s at 100 C and had not
+finished within its 10 minutes at 27 C and -20 C, against 187 to 236 s for
+the schematic with its estimated wires. The operating point was not the
+trouble: alone, it converged in 20 s of analysis after dynamic gmin
+stepping. The time went into factoring the denser matrix at every step.
+The same sign-off deck at 27 C with ``.option klu`` added, run in plain
+ngspice, finished in 103 s, 83 s of it in device evaluation. Both
+configurations now use KLU. Nothing in the project runs a noise analysis,
+which KLU does not support here.
+
+Output latches started at their balance point
+---------------------------------------------
+
+The first idle current from read_cycle was 216 uA at tt (extracted, commit
+3919a5d before the fix below), where the array alone leaks about 8 nA. The
+operating point had left every output latch, which has no mismatch in
+these runs, at its balance point. dout0 sat at 1.16 V, each output buffer
+drew about 13 uA of crossbar current, and the latches drifted off only
+near 1.9 ns. gen_array.py now also writes benches/state/outputs.ic, which
+starts every output latch with dout low, and every macro deck includes it.
+The same run then gave 0.022 uA. Access is measured on the second read, so
+the starting value of dout does not set any figure.
