@@ -17,4 +17,12 @@ module sram_ctrl_cosim (
       .din_l     (out[21:6])
   );
 
+  // One line a clock edge in the run's log, so a long run can be followed
+  int unsigned edges = 0;
+
+  always_ff @(posedge in[0]) begin
+    edges <= edges + 1;
+    $display("controller: clock edge %0d", edges + 1);
+  end
+
 endmodule
