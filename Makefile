@@ -41,7 +41,7 @@ test: $(CTRL_COSIM)
 	tests/run
 
 # The whole macro at the typical corner, figures printed
-typical: $(CTRL_COSIM)
+typical: $(CTRL_COSIM) layout
 	signoff sim signoff/sram16x16.toml macro_function --corner tt
 
 # Drawn array; the GDS stays under build/

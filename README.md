@@ -114,10 +114,17 @@ macro against its specification. Only a run whose last line is
 `SIGNOFF PASS` is signed off. While rows stand in `signoff/pending`, the
 verdict is `SIGNOFF OPEN`.
 
-On a fresh machine, this builds the controller and runs the whole macro at
-the typical corner, printing its figures:
+On a fresh machine, this builds the controller, draws the array and runs
+the whole macro at the typical corner on the extracted array, printing its
+figures:
 
     make typical
+
+It takes about 25 minutes (run on commit 3919a5d, with five other runs on
+the machine) and prints nothing until the end. ngspice's log,
+build/signoff/sram16x16.sim.macro_function/spec/macro_function/tt/run.log,
+gets one line from the controller at each of the run's 64 clock edges, so
+`tail -f` on it shows how far the run has got.
 
 This builds everything, runs the measurement tests and then `signoff run`
 on both configurations side by side:
