@@ -81,3 +81,9 @@ check: layout rules test signoff
 .PHONY: compare
 compare: $(CTRL_COSIM) layout
 	$(PYTHON) scripts/compare.py -j $(CORES)
+
+# Each block's shortest bench where supply and temperature ranges cross,
+# outside CI
+.PHONY: crossings
+crossings: $(CTRL_COSIM) layout
+	$(PYTHON) scripts/crossings.py -j $(CORES)

@@ -1,0 +1,178 @@
+#!/usr/bin/env python3
+"""Each block's shortest bench where the specification's supply and temperature ranges cross."""
+import argparse
+import math
+import os
+import re
+import subprocess
+import sys
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+CONFIG = "signoff/sram16x16.toml"
+OUT = ROOT / "build" / "crossings"
+
+# corner, supply in V, temperature in C
+CROSSINGS = [
+    ("ff", "1.08", "100"),
+    ("ss", "1.08", "100"),
+    ("sf", "1.08", "100"),
+    ("fs", "1.08", "-20"),
+]
+
+# bench, mismatch samples (None for a bench without mismatch), figures printed
+# beside the rows, longest first so that the slow runs start early
+BENCHES = [
+    # write path: 128 cells against the real pulse in one deck; 2 is the fewest samples signoff takes
+    ("write_pulse", 2, ["flip_max_ps", "pulse_min_ps"]),
+    # sense amplifier: the row is a sigma over runs, so it keeps its own 20 samples
+    ("sa_offset", 20, []),
+    # read path: one read on the extracted array, the row's 8 samples
+    ("bitline_split", 8, ["bitline_low_mv"]),
+    # controller and whole macro: two reads, the shortest bench with the controller
+    ("read_cycle", None, ["access_rise_ns", "access_fall_ns"]),
+    # array: leakage with every cell held by .ic
+    ("standby_leakage", None, []),
+    # bit cell, write side: 128 cells, the row's 4 samples
+    ("write_margin", 4, ["wm_worst_mv"]),
+    # bit cell, read side: 128 half-cell pairs, the row's 4 samples
+    ("read_snm", 4, ["snm_worst_mv"]),
+]
+
+FIGURE_LINE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)\s*$")
+
+
+def rows_by_about():
+    """Rows of the configuration and its limits, by the text that signoff's table shows."""
+    rows = {}
+    for path in [ROOT / "signoff" / "sram16x16.limits.toml", ROOT / CONFIG]:
+        with open(path, "rb") as handle:
+            for row in tomllib.load(handle).get("spec", []):
+                rows[row["about"]] = row
+    return rows
+
+
+def label(corner, vdd, temp):
+    return f"{corner}, {vdd} V, {temp} C"
+
+
+def folder(bench, corner, temp):
+    return OUT / f"{bench}_{corner}_{temp}"
+
+
+def simulate(job):
+    bench, samples, corner, vdd, temp = job
+    out = folder(bench, corner, temp)
+    command = ["signoff", "sim", CONFIG, bench, "--corner", corner,
+               "--at", f"vdd={vdd}", "--at", f"temp={temp}", "--out", str(out), "-j", "1"]
+    if samples is not None:
+        command += ["--samples", str(samples)]
+    with open(OUT / f"{out.name}.log", "w") as log:
+        log.write(" ".join(command) + "\n")
+        log.flush()
+        return subprocess.run(command, cwd=ROOT, stdout=log, stderr=subprocess.STDOUT).returncode
+
+
+def number(text):
+    try:
+        return float(text)
+    except ValueError:
+        return math.nan
+
+
+def run_figures(out, bench):
+    """Figures printed by each run of the bench, one dictionary a run."""
+    runs = []
+    for log in sorted((out / "spec" / bench).glob("*/run.log")):
+        figures = {}
+        for line in log.read_text(errors="replace").splitlines():
+            match = FIGURE_LINE.match(line)
+            if match:
+                figures[match.group(1)] = number(match.group(2))
+        runs.append(figures)
+    return runs
+
+
+def judged_rows(out):
+    """signoff's own table of the rows it judged: about, limit, worst, unit, where, status."""
+    table = out / "spec" / "table.md"
+    if not table.exists():
+        return []
+    rows = []
+    for line in table.read_text().splitlines()[2:]:
+        cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
+        if len(cells) == 8:
+            about, limit, worst, unit, where, _, _, status = cells
+            rows.append((about, limit, worst, unit, where, status))
+    return rows
+
+
+def report(bench, samples, extras, corner, vdd, temp, rows):
+    """Table lines for one bench at one crossing, and how many figures are missing."""
+    out = folder(bench, corner, temp)
+    crossing = label(corner, vdd, temp)
+    runs = run_figures(out, bench)
+    expected = samples or 1
+    lines = []
+    missing = 0
+
+    judged = judged_rows(out)
+    figures = sorted({row["figure"].split(".", 1)[1] for row in rows.values()
+                      if row["figure"].startswith(f"{bench}.")})
+    if not judged:
+        missing += 1
+        lines.append(f"| {bench} | {crossing} | (no table) | nan | | run failed, see {out.name}.log |")
+
+    # A run that is missing, or that printed nan for a row's figure, fails.
+    for name in figures + extras:
+        values = [run.get(name, math.nan) for run in runs]
+        if len(values) < expected or any(math.isnan(value) for value in values):
+            missing += 1
+            lines.append(f"| {bench} | {crossing} | {name} | nan | | "
+                         f"{sum(not math.isnan(v) for v in values)} of {expected} runs gave it |")
+
+    for about, limit, worst, unit, where, status in judged:
+        name = rows[about]["name"] if about in rows else about
+        note = " (sigma)" if "sigma of" in where else ""
+        lines.append(f"| {bench} | {crossing} | {name}{note} | {worst} {unit} | {limit} | {status} |")
+
+    for name in extras:
+        values = [run[name] for run in runs if not math.isnan(run.get(name, math.nan))]
+        if values:
+            shown = f"{min(values):.4g}" if len(values) == 1 else f"{min(values):.4g} to {max(values):.4g}"
+            lines.append(f"| {bench} | {crossing} | {name} | {shown} | no row | |")
+    return lines, missing
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("-j", "--jobs", type=int, default=os.cpu_count() or 1)
+    parser.add_argument("--report-only", action="store_true",
+                        help="print the table from the last runs without simulating")
+    args = parser.parse_args()
+
+    OUT.mkdir(parents=True, exist_ok=True)
+    jobs = [(bench, samples, *crossing) for bench, samples, _ in BENCHES for crossing in CROSSINGS]
+    if not args.report_only:
+        with ThreadPoolExecutor(max_workers=args.jobs) as pool:
+            list(pool.map(simulate, jobs))
+
+    rows = rows_by_about()
+    missing = 0
+    print("| Bench | Crossing | Figure | Value | Limit | Status |")
+    print("|---|---|---|---|---|---|")
+    for bench, samples, extras in BENCHES:
+        for corner, vdd, temp in CROSSINGS:
+            lines, count = report(bench, samples, extras, corner, vdd, temp, rows)
+            missing += count
+            print("\n".join(lines))
+
+    if missing:
+        print(f"{missing} figures missing, see build/crossings/")
+    return 1 if missing else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
