@@ -96,17 +96,23 @@ def run_figures(out, bench):
 
 
 def judged_rows(out):
-    """signoff's own table of the rows it judged: about, limit, worst, unit, where, status."""
+    """signoff's own verdict on each row it judged, by the row's text: limit, worst value, status."""
     table = out / "spec" / "table.md"
     if not table.exists():
-        return []
-    rows = []
+        return {}
+    rows = {}
     for line in table.read_text().splitlines()[2:]:
         cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
         if len(cells) == 8:
-            about, limit, worst, unit, where, _, _, status = cells
-            rows.append((about, limit, worst, unit, where, status))
+            about, limit, worst, unit, _, _, _, status = cells
+            rows[about] = (limit, f"{worst or 'nan'} {unit}", status)
     return rows
+
+
+def shown_range(values):
+    if len(values) == 1:
+        return f"{values[0]:.4g}"
+    return f"{min(values):.4g} to {max(values):.4g}"
 
 
 def report(bench, samples, extras, corner, vdd, temp, rows):
@@ -115,40 +121,42 @@ def report(bench, samples, extras, corner, vdd, temp, rows):
     crossing = label(corner, vdd, temp)
     runs = run_figures(out, bench)
     expected = samples or 1
+    judged = judged_rows(out)
     lines = []
     missing = 0
 
-    judged = judged_rows(out)
-    figures = sorted({row["figure"].split(".", 1)[1] for row in rows.values()
-                      if row["figure"].startswith(f"{bench}.")})
-    if not judged:
-        missing += 1
-        lines.append(f"| {bench} | {crossing} | (no table) | nan | | run failed, see {out.name}.log |")
+    # Every run must print every figure as a number, or the figure is missing.
+    def given(name):
+        values = [run[name] for run in runs if not math.isnan(run.get(name, math.nan))]
+        if len(values) < expected:
+            return values, f"{len(values)} of {expected} runs gave it"
+        return values, ""
 
-    # A run that is missing, or that printed nan for a row's figure, fails.
-    for name in figures + extras:
-        values = [run.get(name, math.nan) for run in runs]
-        if len(values) < expected or any(math.isnan(value) for value in values):
+    for about, row in rows.items():
+        bench_name, name = row["figure"].split(".", 1)
+        if bench_name != bench:
+            continue
+        values, shortfall = given(name)
+        limit, worst, status = judged.get(about, ("", "nan", f"not judged, see {out.name}.log"))
+        if row.get("statistic"):
+            name += f" ({row['statistic']} of {expected})"
+        if shortfall:
             missing += 1
-            lines.append(f"| {bench} | {crossing} | {name} | nan | | "
-                         f"{sum(not math.isnan(v) for v in values)} of {expected} runs gave it |")
-
-    for about, limit, worst, unit, where, status in judged:
-        name = rows[about]["name"] if about in rows else about
-        note = " (sigma)" if "sigma of" in where else ""
-        lines.append(f"| {bench} | {crossing} | {name}{note} | {worst} {unit} | {limit} | {status} |")
+            status = f"{status}, {shortfall}"
+        lines.append(f"| {bench} | {crossing} | {name} | {worst} | {limit} | {status} |")
 
     for name in extras:
-        values = [run[name] for run in runs if not math.isnan(run.get(name, math.nan))]
-        if values:
-            shown = f"{min(values):.4g}" if len(values) == 1 else f"{min(values):.4g} to {max(values):.4g}"
-            lines.append(f"| {bench} | {crossing} | {name} | {shown} | no row | |")
+        values, shortfall = given(name)
+        if shortfall:
+            missing += 1
+        shown = shown_range(values) if values else "nan"
+        lines.append(f"| {bench} | {crossing} | {name} | {shown} | no row | {shortfall} |")
     return lines, missing
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("-j", "--jobs", type=int, default=os.cpu_count() or 1)
+    parser.add_argument("-j", "--jobs", type=int, default=len(os.sched_getaffinity(0)))
     parser.add_argument("--report-only", action="store_true",
                         help="print the table from the last runs without simulating")
     args = parser.parse_args()
