@@ -112,3 +112,167 @@ nanosecond, and launch rises at 2 ns. All 40 runs then gave a value, 520 to
 bench keeps 10 minutes a run, because the runs stretch to 3 to 4 minutes
 when seven share the machine. The other macro benches have no mismatch, or
 (write_pulse) converged in every run, and keep their operating point.
+
+Crossings
+---------
+
+Each corner ties its process to one supply and one temperature, so sign-off
+never visits some points inside the specification's ranges. ``make
+crossings`` runs the shortest bench of each block once at four of them: ff,
+ss and sf at 1.08 V and 100 C, and fs at 1.08 V and -20 C. It calls
+``signoff sim signoff/sram16x16.toml BENCH --corner C --at vdd=1.08 --at
+temp=T --out build/crossings/BENCH_C_T`` for each pair, at most ``-j`` at
+once, and prints every figure with signoff's own verdict on its row. It
+returns nonzero when any run leaves a figure missing. It is not part of
+``make check``. The kit's resistors and capacitors have corners of their
+own, which could cross with the MOS corners, but the macro uses no kit
+resistor or capacitor (only sg13_lv_nmos and sg13_lv_pmos), so there is no
+such crossing to run.
+
+Two of these points are already sign-off points. The read_snm row runs
+every corner at 1.08 V and both temperature ends, and the read_access row
+runs ss at 100 C. The crossing runs include them anyway, so that every
+block is seen at every crossing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Bench
+     - Samples
+     - Why this bench
+   * - Bit cell, read
+     - read_snm
+     - 4
+     - 128 half-cell pairs a run with mean minus 4 sigma in the deck, 10 s a run
+   * - Bit cell, write
+     - write_margin
+     - 4
+     - 128 cells a run, the only writability bench on the cell alone
+   * - Sense amplifier
+     - sa_offset
+     - 20
+     - The row is a sigma over runs, so it keeps the row's 20 samples
+   * - Read path
+     - bitline_split
+     - 8
+     - One read on the extracted array without the controller, split at sae and the lowest bitline
+   * - Write path
+     - write_pulse
+     - 2
+     - The only bench of the write pulse against the cell flip. At 6 to 7 min a run here, it takes the fewest samples signoff allows
+   * - Array
+     - standby_leakage
+     - none
+     - The array with its drivers held idle, one transient
+   * - Controller and macro
+     - read_cycle
+     - none
+     - Two reads with the controller in d_cosim, the shortest bench with the controller
+
+The table below comes from ``make crossings CORES=2`` at commit 9189504
+(run folders ``build/crossings/BENCH_C_T``). It was printed from those runs
+by ``scripts/crossings.py --report-only`` at commit 1df40d9, which changed
+only the table's layout. Every run is at 1.08 V. signoff's status for
+each measured row reads "met on the schematic". In the macro benches the
+periphery is schematic and the array is extracted (the sram_array netlist
+in each run folder is the one extracted by Magic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - ff, 100 C
+     - ss, 100 C
+     - sf, 100 C
+     - fs, -20 C
+   * - read_snm.snm_m4s_mv, worst of 4
+     - at least 50 mV
+     - 114.6
+     - 179.8
+     - 171.6
+     - 171.6
+   * - write_margin.wm_m4s_mv, worst of 4
+     - at least 100 mV
+     - no value (3 of 4 runs, 389.8 to 398.4)
+     - 280.5
+     - 284.5
+     - 306.5
+   * - sa_offset.offset_mv, sigma of 20
+     - at most 12 mV
+     - 5.02
+     - 4.77
+     - 4.88
+     - 4.65
+   * - bitline_split.split_mv, worst of 8
+     - at least 80 mV
+     - 499.9
+     - 486.1
+     - 430.8
+     - 610.6
+   * - bitline_split.bitline_low_mv, range of 8
+     - none
+     - -7.3 to 5.0
+     - -26.2 to -16.7
+     - -10.8 to 11.0
+     - -35.7 to -33.6
+   * - write_pulse.write_slack_ps, worst of 2
+     - at least 0 ps
+     - 1082.8
+     - 1506.1
+     - 1266.7
+     - no value (1 of 2 runs, 1123.1)
+   * - read_cycle.access_ns
+     - at most 4 ns
+     - 2.018
+     - 2.798
+     - 2.337
+     - no value
+   * - read_cycle.energy_pj
+     - at most 4 pJ
+     - 2.194
+     - 2.015
+     - 2.083
+     - no value
+   * - standby_leakage.leakage_ua
+     - at most 5 uA
+     - 0.643
+     - 0.011
+     - 0.069
+     - no value
+
+Every figure that was measured meets its limit. The read_energy row is set
+at tt only, so its crossing values are given for comparison. Ten figures
+are missing, for the two reasons below, so the run returned 1.
+
+**Operating point at fs, -20 C.** read_cycle and standby_leakage gave no
+value within their 10 minutes. In both, dynamic gmin stepping failed and
+true gmin stepping was still running when signoff stopped the run.
+Sample 1 of write_pulse found its operating point only by source stepping,
+after both gmin methods had failed, and its transient had not ended after
+20 minutes. bitline_split, which starts from the stated idle state with
+``uic``, gave all 8 values there. Three more read_cycle runs at fs, -20 C
+point at the operating point itself rather than at the extraction. The
+same run with the schematic array (``signoff sim signoff/sram16x16.toml
+read_cycle --corner fs --at vdd=1.08 --at temp=-20 --schematic --at
+wire_scale=1 --out build/crossings_diag/read_cycle_fs_-20_schematic``)
+also failed both gmin methods and was still in source stepping after 10
+minutes. A copy of the extracted run's deck, run by hand in ngspice, was
+still in true gmin stepping after 15 minutes and was stopped
+(``build/crossings_diag/read_cycle_fs_-20_long``). The same deck with
+``.option rshunt=1e9`` added converged by dynamic gmin stepping and read
+2.278 ns of access and 2.045 pJ in about 5 minutes
+(``build/crossings_diag/read_cycle_fs_-20_rshunt``). As with the failure
+in "Operating point lost under mismatch", this suggests that with slow NMOS
+at -20 C some nodes are held by little more than junction leakage. rshunt is no fix for
+standby_leakage, whose figure it would swamp (about 1 nA a node), so the
+fix is still open. A stated idle state with ``uic``, as in bitline_split,
+is the likely route.
+
+**Time step at ff, 100 C.** Sample 4 of write_margin stopped with
+"Timestep too small" at 117.9 ns of the wordline ramp, at node xcell17.q.
+The other three samples read 389.8 to 398.4 mV. A copy of that run's deck
+with reltol=1e-4 in place of 1e-3 finished in 32 s and read 379.0 mV
+(``build/crossings_diag/write_margin_ff_100_s4``). The configuration's reltol
+is unchanged, so the crossing still gives no value there.
