@@ -25,7 +25,7 @@ CROSSINGS = [
 # bench, mismatch samples (None for a bench without mismatch), figures printed
 # beside the rows, longest first so that the slow runs start early
 BENCHES = [
-    # write path: 128 cells against the real pulse in one deck; 2 is the fewest samples signoff takes
+    # write path: 128 cells against the real pulse, 6 min a run, so the fewest samples signoff takes
     ("write_pulse", 2, ["flip_max_ps", "pulse_min_ps"]),
     # sense amplifier: the row is a sigma over runs, so it keeps its own 20 samples
     ("sa_offset", 20, []),
