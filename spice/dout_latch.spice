@@ -10,13 +10,27 @@ xpsa saf sa vdd vdd sg13_lv_pmos w=0.20u l=0.13u
 xnsab sabf sab vss vss sg13_lv_nmos w=0.50u l=0.13u
 xpsab sabf sab vdd vdd sg13_lv_pmos w=0.20u l=0.13u
 
-* set (sab fell, bl was high) pulls hold_b low, reset pulls hold low
+* Set (sab fell, bl was high) pulls hold_b low and hold high, reset the
+* reverse. Each node is driven on both edges, so dout rises and falls
+* alike. The pull-ups take their gate from a minimum NAND of the same
+* inputs, a node that moves once a read in only one of the two halves.
 xnset1 hold_b sabf set vss sg13_lv_nmos w=0.80u l=0.13u
 xnset2 set sae vss vss sg13_lv_nmos w=0.80u l=0.13u
+xnsg1 setb sabf nsg vss sg13_lv_nmos w=0.15u l=0.13u
+xnsg2 nsg sae vss vss sg13_lv_nmos w=0.15u l=0.13u
+xpsg1 setb sabf vdd vdd sg13_lv_pmos w=0.15u l=0.13u
+xpsg2 setb sae vdd vdd sg13_lv_pmos w=0.15u l=0.13u
+xpset hold setb vdd vdd sg13_lv_pmos w=0.40u l=0.13u
+
 xnrst1 hold saf rst vss sg13_lv_nmos w=0.80u l=0.13u
 xnrst2 rst sae vss vss sg13_lv_nmos w=0.80u l=0.13u
+xnrg1 rstb saf nrg vss sg13_lv_nmos w=0.15u l=0.13u
+xnrg2 nrg sae vss vss sg13_lv_nmos w=0.15u l=0.13u
+xprg1 rstb saf vdd vdd sg13_lv_pmos w=0.15u l=0.13u
+xprg2 rstb sae vdd vdd sg13_lv_pmos w=0.15u l=0.13u
+xprst hold_b rstb vdd vdd sg13_lv_pmos w=0.40u l=0.13u
 
-* weak keeper, 0.3 um long pull-ups so the set stack wins easily at ss
+* weak keeper, 0.3 um long pull-ups that hold dout through writes and idle cycles
 xnk1 hold hold_b vss vss sg13_lv_nmos w=0.15u l=0.13u
 xpk1 hold hold_b vdd vdd sg13_lv_pmos w=0.15u l=0.30u
 xnk2 hold_b hold vss vss sg13_lv_nmos w=0.15u l=0.13u

@@ -25,22 +25,22 @@ xpw2 wei web vdd vdd sg13_lv_pmos w=0.60u l=0.13u
 
 * Detector. A plain inverter trips near 0.55 vdd, so rbl swings about 0.5 V
 * before done rises. rbl carries its own column, so the trip tracks the
-* cell current and the bitline load.
-xndet done rbl vss vss sg13_lv_nmos w=0.50u l=0.13u
-xpdet done rbl vdd vdd sg13_lv_pmos w=1.00u l=0.13u
+* cell current and the bitline load. Twice the first cut's width keeps done
+* sharp into the sense NAND, the stop gate and the write delay, about 9 um
+* of gate, for 2 fF more on rbl.
+xndet done rbl vss vss sg13_lv_nmos w=1.00u l=0.13u
+xpdet done rbl vdd vdd sg13_lv_pmos w=2.00u l=0.13u
 
-* sense enable, done and not write, into 16 tails and isolation gates
-xnsa1 saeb1 done nsa1 vss sg13_lv_nmos w=0.60u l=0.13u
-xnsa2 nsa1 web vss vss sg13_lv_nmos w=0.60u l=0.13u
-xpsa1 saeb1 done vdd vdd sg13_lv_pmos w=0.60u l=0.13u
-xpsa2 saeb1 web vdd vdd sg13_lv_pmos w=0.60u l=0.13u
-xnsa3 sae1 saeb1 vss vss sg13_lv_nmos w=0.80u l=0.13u
-xpsa3 sae1 saeb1 vdd vdd sg13_lv_pmos w=1.60u l=0.13u
-xnsa4 saeb2 sae1 vss vss sg13_lv_nmos w=2.50u l=0.13u
-xpsa4 saeb2 sae1 vdd vdd sg13_lv_pmos w=5.00u l=0.13u
-* last stage into about 250 fF of gates and wire, fanout near 8
-xnsa5 sae saeb2 vss vss sg13_lv_nmos w=8.00u l=0.13u
-xpsa5 sae saeb2 vdd vdd sg13_lv_pmos w=16.0u l=0.13u
+* Sense enable, done and not write, in the two stages that the polarity
+* allows. Only the rising edge is timed, so the widths sit in the NAND's
+* pull-down and the driver's pull-up.
+xnsa1 saeb done nsa1 vss sg13_lv_nmos w=2.40u l=0.13u
+xnsa2 nsa1 web vss vss sg13_lv_nmos w=2.40u l=0.13u
+xpsa1 saeb done vdd vdd sg13_lv_pmos w=1.00u l=0.13u
+xpsa2 saeb web vdd vdd sg13_lv_pmos w=1.00u l=0.13u
+* 16 tails, 32 isolation gates, 16 output latches and 9 fF of wire, about 250 fF
+xnsa3 sae saeb vss vss sg13_lv_nmos w=5.00u l=0.13u
+xpsa3 sae saeb vdd vdd sg13_lv_pmos w=18.0u l=0.13u
 
 * Write pulse extension. Long devices delay done by about 0.6 ns at sf, -20 C,
 * time for a cell there to flip once its bitline is low. The shortest
@@ -55,11 +55,14 @@ xpd3 doned3 doned2 vdd vdd sg13_lv_pmos w=0.60u l=0.50u
 xnd4 done_w doned3 vss vss sg13_lv_nmos w=0.30u l=0.50u
 xpd4 done_w doned3 vdd vdd sg13_lv_pmos w=0.60u l=0.50u
 
-* stop is done in a read and done_w in a write
-xnst1 stopb sae1 vss vss sg13_lv_nmos w=0.40u l=0.13u
-xnst2 stopb done_w vss vss sg13_lv_nmos w=0.40u l=0.13u
-xpst1 nst1 sae1 vdd vdd sg13_lv_pmos w=1.20u l=0.13u
-xpst2 stopb done_w nst1 vdd sg13_lv_pmos w=1.20u l=0.13u
+* stop is done in a read and done_w in a write. The read wordline ends at
+* done itself, five gates before the wordline falls.
+xnst1 stopb done nst1 vss sg13_lv_nmos w=0.80u l=0.13u
+xnst2 nst1 web vss vss sg13_lv_nmos w=0.80u l=0.13u
+xnst3 stopb done_w vss vss sg13_lv_nmos w=0.40u l=0.13u
+xpst1 nst2 done vdd vdd sg13_lv_pmos w=1.20u l=0.13u
+xpst2 nst2 web vdd vdd sg13_lv_pmos w=1.20u l=0.13u
+xpst3 stopb done_w nst2 vdd sg13_lv_pmos w=1.20u l=0.13u
 
 * row enable, launch and not stop, into 17 NAND3 inputs and 30 um of wire
 xnen1 wlenb stopb nen1 vss sg13_lv_nmos w=0.80u l=0.13u
