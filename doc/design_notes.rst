@@ -112,3 +112,143 @@ nanosecond, and launch rises at 2 ns. All 40 runs then gave a value, 520 to
 bench keeps 10 minutes a run, because the runs stretch to 3 to 4 minutes
 when seven share the machine. The other macro benches have no mismatch, or
 (write_pulse) converged in every run, and keep their operating point.
+
+Output latch fell late
+----------------------
+
+In read_cycle at ss, -20 C, the second read returns word 1 over word 0,
+so every dout bit moves. dout1 rose 2.24 ns after the clock edge and dout0
+fell at 2.66 ns, and the access row took the falling bit. The reset stack
+pulled ``hold`` low within 60 ps of the sense inverter, but ``hold_b``
+then rose only through the 0.15/0.30 um keeper pull-up, with a 10 to 90 %
+time of 620 ps. Set had the same fault on ``hold``, which dout does not
+see. Edge times in this note and the next are from copies of the
+read_cycle runs below, run again in their folders with a ``write`` of the
+timing nodes added, and count from the clock edge.
+
+Each half of the latch now drives both nodes. The set stack still pulls
+``hold_b`` low, and a minimum NAND of the same inputs (``sabf`` and sae)
+turns on a 0.4 um pull-up on ``hold``. Reset is the mirror image. Only the
+half that fires moves its NAND output, so in a single-latch testbench with
+ideal sense-node ramps the latch draws 1 to 2 fJ more a read than before.
+The pull-up comes one gate after the pull-down, so dout still falls about
+90 ps after it rises at ss, within 4 % of the access. While sae is low
+both NAND outputs are high and the pull-ups are off, so dout holds through
+writes and ce-low cycles as before. macro_corners checks this after every
+cycle.
+
+Both repairs went in together, so the two notes share their runs. Before
+is commit 6f0bf9a and after is commit 73dbde1, each run on the schematic
+with its estimated wires as ``signoff sim signoff/sram16x16.toml
+read_cycle --corner CORNER --schematic --at wire_scale=1`` into
+build/before_read_CORNER and build/after_read_CORNER. tt is 1.2 V, 27 C
+and ss is 1.08 V, -20 C.
+
+.. list-table::
+   :header-rows: 1
+
+   * - read_cycle
+     - tt before
+     - tt after
+     - ss before
+     - ss after
+   * - access_ns
+     - 1.736
+     - 1.415
+     - 2.659
+     - 2.251
+   * - access_rise_ns
+     - 1.423
+     - 1.363
+     - 2.236
+     - 2.165
+   * - access_fall_ns
+     - 1.736
+     - 1.415
+     - 2.659
+     - 2.251
+   * - access_skew_pct
+     - 18.1
+     - 3.7
+     - 15.9
+     - 3.8
+
+Read wordline ended late and sae came late
+------------------------------------------
+
+In the same read the wordline was on for 1.08 ns and the selected
+bitline reached ground. ``stop`` was taken from the first sae stage, two
+gates after ``done``, so seven gates lay between ``done`` and the
+wordline's fall (870 ps at ss). sae itself came four gates and 380 ps
+after ``done``.
+
+``stopb`` is now an AOI21 of ``done`` with ``web`` and of ``done_w``, so a
+read ends at ``done`` and a write still ends at ``done_w``. The sense
+enable is a NAND of ``done`` and ``web`` into one driver, the two stages
+that the polarity allows, and the detector is twice as wide to drive the
+NAND. At ss, -20 C this brought sae to 233 ps after ``done`` and the
+wordline's fall to 660 ps after it, with the wordline on for 884 ps.
+
+The five gates from ``done`` to the wordline's fall still take 420 ps at
+tt and 660 ps at ss, while the selected bitline falls at about 2.5 V/ns
+and 1.5 V/ns. The bitline therefore still ends within 25 mV of ground at
+tt, ss, sf and fs, and 26 to 60 mV above it at ff (bitline_split, 8
+samples each). The read energy did not fall. It is 2.51 pJ at tt against
+2.50 pJ before, since the new latch adds about 25 fJ over 16 bits, and
+the 2.3 pJ target is still missed. Ending the wordline sooner would need
+the stop to reach the row drivers in fewer gates.
+
+Note that the sense nodes lag their bitlines. The isolation device
+passes a falling bitline slowly once it is a few hundred mV down, and it
+is turning off as sae rises. At sae, ss, -20 C, bl0 was at 560 mV and its
+sense node at 844 mV, so the amplifier saw 241 mV of the 513 mV split on
+the bitlines (308 of 665 mV before). The split row measures the bitlines,
+so a split at its 120 mV target would leave the amplifier about half of
+that, still far above its 5 mV offset sigma.
+
+With the stop at ``done``, a read's ``stopb`` can rise as soon as
+``done`` falls at the end of the cycle, and ``wlen`` would open again if
+``launch4`` were still high. ``done_w`` rises during a long read and holds
+the stop, but at ff only 40 ps before ``done`` falls. In the waveform
+copies at ss and tt, and in the tt copy switched by hand to ff, 1.32 V,
+100 C, ``launch4`` fell 200, 130 and 90 ps before ``done``, and ``wlen``
+stayed below 3 mV after launch fell.
+
+The table takes read_cycle from the runs of the previous note and
+bitline_split from the same commits, run as ``signoff sim
+signoff/sram16x16.toml bitline_split --corner CORNER --schematic --at
+wire_scale=1`` into build/before_split_CORNER and build/after_split_CORNER.
+Split and lowest bitline are the worst of its 8 mismatch samples.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt before
+     - tt after
+     - ss before
+     - ss after
+   * - read_cycle access_ns
+     - 1.736
+     - 1.415
+     - 2.659
+     - 2.251
+   * - read_cycle energy_pj
+     - 2.497
+     - 2.506
+     - 1.923
+     - 1.930
+   * - bitline_split split_mv
+     - 649.5
+     - 450.9
+     - 555.2
+     - 364.4
+   * - bitline_split bitline_low_mv
+     - -23.0
+     - -10.3
+     - -27.8
+     - -19.8
+
+After the change the worst split at the other corners was 502.1 mV at ff,
+336.3 mV at sf and 453.3 mV at fs (the same command with ``--corner
+ff,sf,fs`` into build/after_split_rest), against the 120 mV target.

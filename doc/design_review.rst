@@ -4,7 +4,9 @@ Design review
 The plan of the macro was reviewed before design work by working concrete
 cases through it. The table keeps each fault that held, what was done about
 it and the run or test that covers it. A second reading of the plan and the
-specification added the last three rows.
+specification added the write pulse, controller delay and offset search
+rows, and the read waveforms of the first transistor macro added the last
+two.
 
 .. list-table::
    :header-rows: 1
@@ -101,3 +103,23 @@ specification added the last three rows.
        set. Runs under signoff carry a fixed seed and kept the same
        amplifier in every one of more than 300 runs.
      - sa_offset at every corner, and tests/cases/offset_search_identity.sp.
+   * - dout falls late: after the reset stack pulls hold low, hold_b
+       rises only through the 0.15/0.30 um keeper, so at ss, -20 C dout
+       falls 420 ps after it rises and the access row takes the slow bit.
+     - Medium
+     - Each half of dout_latch drives both nodes. A minimum NAND of the
+       stack's inputs turns on a pull-up on the opposite node, and both
+       NAND outputs stay high while sae is low.
+     - read_cycle's access_skew_pct at ss (15.9 % before, 3.8 % after),
+       and macro_corners, which checks dout after every write and read.
+   * - Reads swing the bitlines to the rail: stop came from the first sae
+       stage, seven gates before the wordline's fall, and sae came four
+       gates and 380 ps after done.
+     - Medium
+     - stop is done in a read and done_w in a write, through one AOI21,
+       and sae is a NAND of done and web into one driver. The bitline
+       still reaches ground, since five gates remain before the wordline
+       falls, and the read energy is unchanged.
+     - read_cycle (access, energy) and bitline_split (worst split, lowest
+       bitline) before and after at tt and ss, bitline_split at every
+       corner, and the write_pulse row at sf and ss.
