@@ -12,8 +12,9 @@ xpsab sabf sab vdd vdd sg13_lv_pmos w=0.20u l=0.13u
 
 * Set (sab fell, bl was high) pulls hold_b low and hold high, reset the
 * reverse. Each node is driven on both edges, so dout rises and falls
-* alike. The pull-ups take their gate from a minimum NAND of the same
-* inputs, a node that moves once a read in only one of the two halves.
+* alike. A 0.4 um pull-up is ample for a node of a few fF, and its gate
+* comes from a minimum NAND of the stack's inputs, which moves in only one
+* half of the latch a read.
 xnset1 hold_b sabf set vss sg13_lv_nmos w=0.80u l=0.13u
 xnset2 set sae vss vss sg13_lv_nmos w=0.80u l=0.13u
 xnsg1 setb sabf nsg vss sg13_lv_nmos w=0.15u l=0.13u

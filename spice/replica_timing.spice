@@ -25,9 +25,9 @@ xpw2 wei web vdd vdd sg13_lv_pmos w=0.60u l=0.13u
 
 * Detector. A plain inverter trips near 0.55 vdd, so rbl swings about 0.5 V
 * before done rises. rbl carries its own column, so the trip tracks the
-* cell current and the bitline load. Twice the first cut's width keeps done
-* sharp into the sense NAND, the stop gate and the write delay, about 9 um
-* of gate, for 2 fF more on rbl.
+* cell current and the bitline load. 1 and 2 um keep done sharp into the
+* sense NAND, the stop gate and the write delay, about 9 um of gate, for
+* about 4 fF on rbl.
 xndet done rbl vss vss sg13_lv_nmos w=1.00u l=0.13u
 xpdet done rbl vdd vdd sg13_lv_pmos w=2.00u l=0.13u
 
