@@ -7,8 +7,8 @@ WORDS = 16
 BITS = 16
 
 # Replica cells on rwl. Four discharge rbl about four times faster than a
-# data cell discharges its bitline. The split at sae comes out far above the
-# 150 to 250 mV aimed for, because of the delay from the detector to sae.
+# data cell discharges its bitline. The split at sae still comes out at 300
+# to 500 mV, set by the two gates from the detector to sae rather than by k.
 REPLICA_ON = 4
 
 # Cell pitch of the drawn cell (layout/sram_array.py) and wire capacitance
