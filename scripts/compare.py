@@ -24,11 +24,12 @@ VIEWS = [
     ("extracted", []),
 ]
 
+# bench, figure, label, unit shown, scale from the printed unit
 FIGURES = [
-    ("read_cycle", "idle_ua", "vdd current at idle", "uA"),
-    ("bitline_split", "split_mv", "split at sae", "mV"),
-    ("bitline_split", "bitline_low_mv", "lowest selected bitline", "mV"),
-    ("read_cycle", "access_ns", "read access", "ns"),
+    ("read_cycle", "idle_ua", "vdd current at idle", "nA", 1e3),
+    ("bitline_split", "split_mv", "split at sae", "mV", 1),
+    ("bitline_split", "bitline_low_mv", "lowest selected bitline", "mV", 1),
+    ("read_cycle", "access_ns", "read access", "ns", 1),
 ]
 
 FIGURE_LINE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)\s*$")
@@ -81,20 +82,19 @@ def main():
                     failed.append(f"{corner} {view}")
 
     missing = 0
-    print("| Figure | Condition | Schematic | Extracted | Change |")
+    print("| Figure | Condition | Schematic | Extracted | Extracted less schematic |")
     print("|---|---|---|---|---|")
     for corner, _, label in CONDITIONS:
         schematic = read_figures(corner, "schematic")
         extracted = read_figures(corner, "extracted")
-        for bench, name, about, unit in FIGURES:
-            values = [schematic.get((bench, name), math.nan), extracted.get((bench, name), math.nan)]
+        for bench, name, about, unit, scale in FIGURES:
+            values = [scale * schematic.get((bench, name), math.nan),
+                      scale * extracted.get((bench, name), math.nan)]
             if any(math.isnan(value) for value in values):
                 missing += 1
                 change = "nan"
-            elif values[0] == 0:
-                change = "nan"
             else:
-                change = f"{100 * (values[1] - values[0]) / abs(values[0]):+.1f} %"
+                change = f"{values[1] - values[0]:+.3g} {unit}"
             shown = ["nan" if math.isnan(value) else f"{value:.4g} {unit}" for value in values]
             print(f"| {about} | {label} | {shown[0]} | {shown[1]} | {change} |")
 
