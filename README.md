@@ -105,6 +105,30 @@ largest single descendant). macro_function took 19.9 minutes against its
 budget of 18, because it shares the machine with six other runs and because
 signoff starts it only after the rows listed before it in the limits.
 
+### Schematic against extracted array
+
+`make compare` runs read_cycle and bitline_split (no mismatch) on the
+schematic array with its estimated wire loads and on the extracted array,
+under the same schematic periphery. The table is from `make compare
+CORES=2` at commit 798f926, which took 6.5 minutes.
+
+| Figure | Condition | Schematic | Extracted | Extracted less schematic |
+|---|---|---|---|---|
+| vdd current at idle | tt, 1.2 V, 27 C | 22.85 nA | 22.57 nA | -0.28 nA |
+| Split at sae | tt, 1.2 V, 27 C | 593.9 mV | 539.8 mV | -54.1 mV |
+| Lowest selected bitline | tt, 1.2 V, 27 C | 14.1 mV | 29.6 mV | +15.5 mV |
+| Read access | tt, 1.2 V, 27 C | 1.416 ns | 1.418 ns | +0.002 ns |
+| vdd current at idle | ss, 1.08 V, -20 C | 1.14 nA | 1.11 nA | -0.03 nA |
+| Split at sae | ss, 1.08 V, -20 C | 536.3 mV | 486.3 mV | -50.0 mV |
+| Lowest selected bitline | ss, 1.08 V, -20 C | 5.5 mV | 23.5 mV | +18.0 mV |
+| Read access | ss, 1.08 V, -20 C | 2.248 ns | 2.281 ns | +0.034 ns |
+
+The idle current and the access agree within 3% and 1.5%. The extracted
+bitlines split about 50 mV less at sae and stop some 15 mV higher, so the
+drawn bitline is somewhat heavier than the schematic's estimate. The
+access does not move with it, because it is set by the replica column and
+the sense timing, and the replica column carries the same drawn load.
+
 ## Getting started
 
 The project needs ngspice 45 with XSPICE and d_cosim, Verilator with
