@@ -124,8 +124,9 @@ CORES=2` at commit 798f926, which took 6.5 minutes.
 | Read access | ss, 1.08 V, -20 C | 2.248 ns | 2.281 ns | +0.034 ns |
 
 The idle current and the access agree within 3% and 1.5%. The extracted
-bitlines split about 50 mV less at sae and stop some 15 mV higher, so the
-drawn bitline is somewhat heavier than the schematic's estimate. The
+bitlines split about 50 mV less at sae and stop some 15 mV higher, which
+suggests that the drawn bitline is somewhat heavier than the schematic's
+estimate. The
 access does not move with it, because it is set by the replica column and
 the sense timing, and the replica column carries the same drawn load.
 
