@@ -211,13 +211,12 @@ block is seen at every crossing.
      - none
      - Two reads with the controller in d_cosim, the shortest bench with the controller
 
-The table below comes from ``make crossings CORES=2`` at commit 9189504
-(run folders ``build/crossings/BENCH_C_T``). It was printed from those runs
-by ``scripts/crossings.py --report-only`` at commit 1df40d9, which changed
-only the table's layout. Every run is at 1.08 V. signoff's status for
-each measured row reads "met on the schematic". In the macro benches the
-periphery is schematic and the array is extracted (the sram_array netlist
-in each run folder is the one extracted by Magic).
+The table below comes from ``make crossings CORES=5`` at commit 404bf78,
+with both read-path repairs below, KLU and the output latches' starting
+state (run folders ``build/crossings/BENCH_C_T``, 14 minutes). Every run
+is at 1.08 V, and signoff's status for each row with a limit reads "met on
+the schematic". In the macro benches the periphery is schematic and the
+array is extracted.
 
 .. list-table::
    :header-rows: 1
@@ -236,10 +235,10 @@ in each run folder is the one extracted by Magic).
      - 171.6
    * - write_margin.wm_m4s_mv, worst of 4
      - at least 100 mV
-     - no value (3 of 4 runs, 389.8 to 398.4)
-     - 280.5
-     - 284.5
-     - 306.5
+     - 378.5
+     - 279.4
+     - 284.1
+     - 304.8
    * - sa_offset.offset_mv, sigma of 20
      - at most 12 mV
      - 5.02
@@ -248,75 +247,75 @@ in each run folder is the one extracted by Magic).
      - 4.65
    * - bitline_split.split_mv, worst of 8
      - at least 80 mV
-     - 499.9
-     - 486.1
-     - 430.8
-     - 610.6
+     - 394.1
+     - 368.4
+     - 337.5
+     - 446.0
    * - bitline_split.bitline_low_mv, range of 8
      - none
-     - -7.3 to 5.0
-     - -26.2 to -16.7
-     - -10.8 to 11.0
-     - -35.7 to -33.6
+     - 24.3 to 44.5
+     - 3.8 to 26.9
+     - 39.9 to 76.8
+     - -27.6 to -18.9
    * - write_pulse.write_slack_ps, worst of 2
      - at least 0 ps
-     - 1082.8
-     - 1506.1
-     - 1266.7
-     - no value (1 of 2 runs, 1123.1)
+     - 1094.5
+     - 1534.8
+     - 1288.4
+     - 1124.7
    * - read_cycle.access_ns
      - at most 4 ns
-     - 2.018
-     - 2.798
-     - 2.337
-     - no value
+     - 1.644
+     - 2.273
+     - 1.927
+     - 1.909
+   * - read_cycle rise and fall access, ns
+     - none
+     - 1.594, 1.644
+     - 2.182, 2.273
+     - 1.858, 1.927
+     - 1.848, 1.909
    * - read_cycle.energy_pj
-     - at most 4 pJ
-     - 2.194
-     - 2.015
-     - 2.083
-     - no value
+     - at most 4 pJ (tt only)
+     - 2.197
+     - 2.012
+     - 2.076
+     - 2.037
    * - standby_leakage.leakage_ua
      - at most 5 uA
      - 0.643
-     - 0.011
-     - 0.069
-     - no value
+     - 0.0111
+     - 0.0685
+     - 0.0033
 
-Every figure that was measured meets its limit. The read_energy row is set
-at tt only, so its crossing values are given for comparison. Ten figures
-are missing, for the two reasons below, so the run returned 1.
+Every figure was measured and meets its limit. The read_energy row is set
+at tt only, so its crossing values are given for comparison.
+
+The first run, ``make crossings CORES=2`` at commit 9189504 (before the
+repairs, with the sparse solver and no starting state for the output
+latches), left ten figures missing for the two reasons below. Both went
+away with the solver and the latch state, as the rerun shows.
 
 **Operating point at fs, -20 C.** read_cycle and standby_leakage gave no
 value within their 10 minutes. In both, dynamic gmin stepping failed and
 true gmin stepping was still running when signoff stopped the run.
-Sample 1 of write_pulse found its operating point only by source stepping,
-after both gmin methods had failed, and its transient had not ended after
-20 minutes. bitline_split, which starts from the stated idle state with
-``uic``, gave all 8 values there. Three more read_cycle runs at fs, -20 C
-point at the operating point itself rather than at the extraction. The
-same run with the schematic array (``signoff sim signoff/sram16x16.toml
-read_cycle --corner fs --at vdd=1.08 --at temp=-20 --schematic --at
-wire_scale=1 --out build/crossings_diag/read_cycle_fs_-20_schematic``)
-also failed both gmin methods and was still in source stepping after 10
-minutes. A copy of the extracted run's deck, run by hand in ngspice, was
-still in true gmin stepping after 15 minutes and was stopped
-(``build/crossings_diag/read_cycle_fs_-20_long``). The same deck with
-``.option rshunt=1e9`` added converged by dynamic gmin stepping and read
-2.278 ns of access and 2.045 pJ in about 5 minutes
-(``build/crossings_diag/read_cycle_fs_-20_rshunt``). As with the failure
-in "Operating point lost under mismatch", this suggests that with slow NMOS
-at -20 C some nodes are held by little more than junction leakage. rshunt is no fix for
-standby_leakage, whose figure it would swamp (about 1 nA a node), so the
-fix is still open. A stated idle state with ``uic``, as in bitline_split,
-is the likely route.
+Sample 1 of write_pulse found its operating point only by source stepping
+and its transient had not ended after 20 minutes. bitline_split, which
+starts from the stated idle state with ``uic``, gave all 8 values. The
+same read_cycle on the schematic array also failed both gmin methods, and
+a copy of the extracted deck with ``.option rshunt=1e9`` converged in
+about 5 minutes, so the trouble was the operating point and the matrix
+solution of the whole macro rather than the extraction. On commit 3c6833e
+(KLU, output latches started from outputs.ic, circuits not yet repaired)
+the same read_cycle and standby_leakage runs converged by dynamic gmin
+stepping within 2 minutes and gave 2.279 ns and 0.0033 uA (``signoff sim
+... --corner fs --at vdd=1.08 --at temp=-20 --out build/xdiag/BENCH_fs``).
 
 **Time step at ff, 100 C.** Sample 4 of write_margin stopped with
 "Timestep too small" at 117.9 ns of the wordline ramp, at node xcell17.q.
-The other three samples read 389.8 to 398.4 mV. A copy of that run's deck
-with reltol=1e-4 in place of 1e-3 finished in 32 s and read 379.0 mV
-(``build/crossings_diag/write_margin_ff_100_s4``). The configuration's reltol
-is unchanged, so the crossing still gives no value there.
+A copy of that run's deck with reltol=1e-4 finished and read 379.0 mV. On
+commit 3c6833e, with KLU and reltol still 1e-3, all four samples finished
+and the worst read 378.5 mV (``build/xdiag/write_margin_ff``).
 
 Output latch fell late
 ----------------------
