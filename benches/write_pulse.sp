@@ -9,6 +9,10 @@ vvss vss 0 0
 .include $ROOT/benches/macro.inc
 .include $ROOT/benches/pins.inc
 .include $ROOT/benches/state/checkerboard.ic
+* The run starts from this state without an operating point, as the split
+* bench does. Under mismatch the operating point of the whole macro with
+* its cells held by .ic stalled in gmin and source stepping for some draws.
+.include $ROOT/benches/state/idle.ic
 .include $ROOT/benches/state/cells_probe.inc
 
 * Launch from a flop-like source, the controller's typical output resistance.
@@ -66,13 +70,16 @@ rdin15 din_source15 din_l15 2.7k
 
 .control
 set project_root = $ROOT
-tran 10p 80n 0 50p
+tran 10p 80n 0 50p uic
 let pulse_vdd = v(vdd)[0]
 let pulse_half = pulse_vdd / 2
 let pulse_big = 1e308 * 10
 
 * Each cell's flip runs from its wordline rising through half the supply to q
-* crossing qb. A cell that never flips keeps a nan flip time.
+* crossing qb. A cell that never flips keeps a nan flip time. The search for
+* the crossing starts at each launch, after the first nanosecond in which
+* the idle state settles and the stored difference of each cell dips to
+* about half the supply.
 let slack_pulse = vector(8)
 let slack_flip = vector(128)
 let row = 0
@@ -82,7 +89,7 @@ while row lt 8
   let slack_pulse[row] = pulse_width
   let pulse_rise = pulse_big - pulse_big
   meas tran pulse_rise when v(wl{$&row})=$&pulse_half rise=1
-  let pulse_start = 1e-8 * row
+  let pulse_start = 1e-8 * row + 1e-9
   let column = 0
   while column lt 16
     let pulse_cross = pulse_big - pulse_big
