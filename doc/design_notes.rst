@@ -173,6 +173,12 @@ and ss is 1.08 V, -20 C.
      - 15.9
      - 3.8
 
+The read_access row also runs ss at 100 C. That run did not finish within
+its 10 minutes in either commit, still in true gmin stepping, while three
+runs shared the machine. A copy of the after run's deck, run alone to the
+end in 15 minutes, gave access_ns 2.232, access_rise_ns 2.142 and
+access_skew_pct 4.0.
+
 Read wordline ended late and sae came late
 ------------------------------------------
 
@@ -252,3 +258,32 @@ Split and lowest bitline are the worst of its 8 mismatch samples.
 After the change the worst split at the other corners was 502.1 mV at ff,
 336.3 mV at sf and 453.3 mV at fs (the same command with ``--corner
 ff,sf,fs`` into build/after_split_rest), against the 120 mV target.
+
+Operating point lost in the write pulse bench
+---------------------------------------------
+
+After the read-path repairs (commit 73dbde1), write_pulse at sf, -20 C
+lost its operating point for some mismatch draws. Added periphery devices
+move the draw of every later instance, so each sample number now names a
+new draw. In ``signoff sim signoff/sram16x16.toml write_pulse --corner sf
+--schematic --at wire_scale=1``, sample 1 went through both kinds of gmin
+stepping into source stepping and was still there when its 20 minutes ran
+out, sample 4 was
+still in dynamic gmin stepping when stopped after 15 minutes, and samples
+2 and 3 gave 1115 and 1154 ps. On a copy of sample 1's deck, neither
+rshunt=1e12 nor nodesets on the output latches got through within four
+minutes. This is the trouble that bitline_split met, so write_pulse also
+starts from the idle state with ``uic`` now, and the copy of sample 1 then
+finished in under five minutes.
+
+In the first nanosecond, while the rest of the periphery settles from
+0 V, the wordlines rose to at most 0.14 V and each cell's stored
+difference dipped to about 0.58 V before it came back (sample 1 at sf).
+The search for each flip therefore starts 1 ns into its cycle, where no
+dip can pass for a flip. A cell that really flipped would still fail the
+state check at the end.
+
+With commit 086bd33, the same command with ``--corner sf,ss`` into
+build/after_pulse gave a worst write slack of 1119 ps at sf (sample 2)
+and 1354 ps at ss (sample 2). Samples 2 and 3 at sf came within 4 ps of
+their values from the operating point.

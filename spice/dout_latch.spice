@@ -31,7 +31,7 @@ xprg1 rstb saf vdd vdd sg13_lv_pmos w=0.15u l=0.13u
 xprg2 rstb sae vdd vdd sg13_lv_pmos w=0.15u l=0.13u
 xprst hold_b rstb vdd vdd sg13_lv_pmos w=0.40u l=0.13u
 
-* weak keeper, 0.3 um long pull-ups that hold dout through writes and idle cycles
+* weak keeper, 0.3 um long pull-ups so the set and reset stacks win easily at ss
 xnk1 hold hold_b vss vss sg13_lv_nmos w=0.15u l=0.13u
 xpk1 hold hold_b vdd vdd sg13_lv_pmos w=0.15u l=0.30u
 xnk2 hold_b hold vss vss sg13_lv_nmos w=0.15u l=0.13u
