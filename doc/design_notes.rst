@@ -384,7 +384,7 @@ end in 15 minutes, gave access_ns 2.232, access_rise_ns 2.142 and
 access_skew_pct 4.0. Those runs used the sparse solver. With KLU and the
 output latches' starting state, the same point (ss, 1.08 V, 100 C, on the
 extracted array) finished within the crossings run of commit 404bf78 and
-gave 2.273 ns, rise and fall 3.9% apart.
+gave 2.273 ns, rise and fall 4.0% apart.
 
 Read wordline ended late and sae came late
 ------------------------------------------
