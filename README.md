@@ -151,12 +151,35 @@ build/signoff/sram16x16.sim.macro_function/spec/macro_function/tt/run.log,
 gets one line from the controller at each of the run's 64 clock edges, so
 `tail -f` on it shows how far the run has got.
 
-This builds everything, runs the measurement tests and then `signoff run`
-on both configurations side by side:
+This builds everything, draws the array, runs the rule script on it and
+the measurement tests, and then `signoff run` on both configurations side
+by side:
 
     make check
 
 `.ci/run` installs the system packages first and then runs `make check`.
+The other targets are outside CI:
+
+| Target | Does |
+|---|---|
+| `make layout` | Draws the array into build/layout/sram_array.gds |
+| `make rules` | Measures LU.b and the wide-metal spacing rules on that GDS (layout/rules.py) |
+| `make compare` | read_cycle and bitline_split on the schematic and the extracted array, side by side |
+| `make crossings` | Each block's shortest bench at the supply and temperature crossings, table in doc/design_notes.rst |
+| `make plots` | doc/plots/sram_array_layout.png from the GDS |
+| `make generate` | The generated netlist, cell states and stimulus |
+
+## Drawn array
+
+The bit cell is 4.0 by 1.8 um, drawn by layout/sram_array.py with
+klayout.db. Rows are mirrored so that neighbours share their supply and
+bitline contacts, the replica column sits beside column 15 with its
+wordline cut at its edge, and rwl and vss run down that column. The
+array with its ties measures 2,272.9 um2 and passes signoff's drc, lvs and
+pex (`signoff run signoff/sram_array.toml`). The picture below is written
+by scripts/plot_layout.py.
+
+![The drawn array](doc/plots/sram_array_layout.png)
 
 ## Layout of the project
 
