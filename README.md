@@ -52,58 +52,71 @@ when the cycle is done. Everything from the launch to dout is transistors.
 ## Results
 
 All figures below come from one CI run: `.ci/run` on a clean clone of
-commit 03ed159 with an empty HOME, started 2026-12-25 07:21 UTC. Every
-figure is simulated on the schematic (transistors with estimated wire
-loads). The array is not drawn yet, so no figure is from an extracted
-layout, and the timed model does not exist yet. Rows marked by the
-specification for the extracted array are therefore met on the schematic
-only.
+commit 1ade958 with an empty HOME, started 2026-12-25 14:42 UTC. The
+macro benches simulate the drawn array as extracted by Magic
+(capacitance only) under the schematic periphery, with the controller in
+d_cosim. The cell, sense-amplifier and offset benches simulate those
+blocks' schematics, which carry no wiring beyond the kit's junctions. The
+timed model does not exist yet, so no figure comes from a model.
 
 | Row | Limit | Result | Worst corner | Source |
 |---|---|---|---|---|
-| Read access, clock edge to valid data | at most 4.0 ns | 2.76 ns | ss, 1.08 V, 100 C | schematic |
-| Read SNM, mean minus 4 sigma | at least 50 mV | 114.6 mV | ff, 1.08 V, 100 C, sample 4 | schematic |
-| Write margin, mean minus 4 sigma | at least 100 mV | 215.2 mV | ss, 1.08 V, -20 C, sample 4 | schematic |
-| Bitline split at sae, worst sample | at least 80 mV | 519.7 mV | sf, 1.08 V, -20 C, sample 5 | schematic |
-| Sense-amplifier offset sigma | at most 12 mV | 5.35 mV | ff, 20 samples | schematic |
-| Array standby leakage | at most 5 uA | 0.74 uA | ff, 1.32 V, 100 C | schematic |
-| Read energy per access | at most 4 pJ | 2.46 pJ | tt, 1.2 V, 27 C | schematic |
-| All 16 words, checkerboard and inverse | 512 bits | 512 | tt | schematic |
-| Words 0, 5, 10 and 15 at every corner | 128 bits | 128 | all five corners | schematic |
-| Stretch: words 0, 5, 10 and 15 at 0.9 V | 128 bits | 128 | tt, 0.9 V | schematic |
-| Write pulse less mean plus 4 sigma flip time (own row) | at least 0 ps | 1090 ps | sf, 1.08 V, -20 C, sample 4 | schematic |
+| Read access, clock edge to valid data | at most 4.0 ns | 2.28 ns | ss, 1.08 V, -20 C | extracted array |
+| Read SNM, mean minus 4 sigma | at least 50 mV | 114.6 mV | ff, 1.08 V, 100 C, sample 4 | schematic cell |
+| Write margin, mean minus 4 sigma | at least 100 mV | 215.2 mV | ss, 1.08 V, -20 C, sample 4 | schematic cell |
+| Bitline split at sae, worst sample | at least 80 mV | 337.4 mV | sf, 1.08 V, -20 C, sample 8 | extracted array |
+| Sense-amplifier offset sigma | at most 12 mV | 5.35 mV | ff, 20 samples | schematic amplifier |
+| Array standby leakage | at most 5 uA | 0.74 uA | ff, 1.32 V, 100 C | extracted array, in both configurations |
+| Read energy per access | at most 4 pJ | 2.56 pJ | tt, 1.2 V, 27 C | extracted array |
+| All 16 words, checkerboard and inverse | 512 bits | 512 | tt | extracted array |
+| Words 0, 5, 10 and 15 at every corner | 128 bits | 128 | all five corners | extracted array |
+| Stretch: words 0, 5, 10 and 15 at 0.9 V | 128 bits | 128 | tt, 0.9 V | extracted array |
+| Write pulse less mean plus 4 sigma flip time (own row) | at least 0 ps | 1137 ps | sf, 1.08 V, -20 C, sample 2 | extracted array |
+| Rise and fall access apart (own row) | at most 15% | 3.97% | ss, 1.08 V, 100 C | extracted array |
 | Timed model agreement, controller bench, reset and flow | | not built | | pending |
 
-The same run gave read access of 2.65 ns at ss, -20 C and 1.73 ns at tt,
-and the highest voltage on an unselected wordline was 15 mV in
-macro_function at tt and 20 mV in macro_corners at ff. The
-tests printed 69 passed, 0 failed. Both sign-off verdicts were
-`SIGNOFF OPEN`, with every open item in `signoff/pending`.
+The same run gave read access of 2.27 ns at ss, 100 C and 1.42 ns at tt,
+and the highest voltage on an unselected wordline was 32 mV in
+macro_function at tt and 42 mV in macro_corners at ff. The drawn array
+passed drc, lvs and pex, and both planted faults were caught: the cell's
+pull-down and access widths swapped took the read SNM to -12.2 mV at ff,
+100 C, and rbl without its via failed lvs. The tests printed 130 passed,
+0 failed. The verdicts were `SIGNOFF OPEN` for sram16x16, with every open
+item in `signoff/pending`, and `SIGNOFF PASS` for sram_array.
 
 ### Run time
 
-Wall time of each bench's runs in that CI run, seven runs at a time on
-8 cores, from each run's deck to its last output:
+Wall time of each bench's runs in that CI run, seven macro runs at a time
+on 8 cores beside one for the array, from each run's deck to its last
+output (printed by scripts/run_times.py at the end of CI):
 
-| Bench | Runs | Mean a run | Longest run |
-|---|---|---|---|
-| macro_function | 1 | 1196 s | 1196 s |
-| macro_corners | 6 | 426 s | 754 s |
-| read_cycle | 3 | 225 s | 467 s |
-| write_pulse | 8 | 313 s | 569 s |
-| bitline_split | 40 | 19 s | 22 s |
-| read_snm | 40 | 4 s | 6 s |
-| write_margin | 4 | 9 s | 12 s |
-| sa_offset | 100 | 1 s | 3 s |
-| standby_leakage (macro) | 1 | 69 s | 69 s |
-| standby_leakage (array alone) | 1 | 12 s | 12 s |
+| Configuration | Bench | Runs | Mean a run | Longest run |
+|---|---|---|---|---|
+| sram16x16 | macro_function | 1 | 1612 s | 1612 s |
+| sram16x16 | macro_corners | 6 | 520 s | 569 s |
+| sram16x16 | read_cycle | 3 | 130 s | 147 s |
+| sram16x16 | write_pulse | 8 | 182 s | 210 s |
+| sram16x16 | bitline_split | 40 | 31 s | 38 s |
+| sram16x16 | read_snm | 40 | 9 s | 12 s |
+| sram16x16 | read_snm, fault rerun | 40 | 8 s | 10 s |
+| sram16x16 | write_margin | 4 | 21 s | 26 s |
+| sram16x16 | sa_offset | 100 | 2 s | 4 s |
+| sram16x16 | standby_leakage | 1 | 62 s | 62 s |
+| sram_array | standby_leakage | 1 | 32 s | 32 s |
 
-`make check` took 23.6 minutes and the whole CI run 23 minutes by its own
-clock, including package installation. The largest process of the run
-peaked at 326 MB resident (GNU time over `make check`, which reports the
-largest single descendant). macro_function took 19.9 minutes against its
-budget of 18, because it shares the machine with six other runs and because
-signoff starts it only after the rows listed before it in the limits.
+The simulation runs add up to 149 minutes. The array's drc took 69 s,
+lvs and pex 21 s each. `make check` took 35.4 minutes, and the whole CI
+run 35 minutes by its own clock, with 152 CPU minutes in all. The
+largest process peaked at 407 MB resident (GNU time over `make check`,
+which reports the largest single descendant).
+
+The run missed the 30-minute aim by 5 minutes because of macro_function,
+which is one run of 64 cycles on a single core. With the extracted array
+it took 27 minutes, against 20 on the schematic in the previous CI run,
+and every other run had finished well before it. On 2 cores the
+simulation runs alone would take about 75 minutes of wall time, which
+is inside the 120 minutes allowed, but that has not been run here. The
+job counts follow `nproc`.
 
 ### Schematic against extracted array
 
