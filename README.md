@@ -178,7 +178,7 @@ The other targets are outside CI:
 | `make layout` | Draws the array into build/layout/sram_array.gds |
 | `make rules` | Measures LU.b and the wide-metal spacing rules on that GDS (layout/rules.py) |
 | `make compare` | read_cycle and bitline_split on the schematic and the extracted array, side by side |
-| `make crossings` | Each block's shortest bench at the supply and temperature crossings, table in doc/design_notes.rst |
+| `make crossings` | Each block's shortest bench at the supply and temperature crossings, table in the design notes (Crossings) |
 | `make plots` | doc/plots/sram_array_layout.png from the GDS |
 | `make generate` | The generated netlist, cell states and stimulus |
 
