@@ -2,10 +2,11 @@
 """Schematic against extracted array: idle current, bitline discharge and access."""
 import argparse
 import math
-import re
 import subprocess
 import sys
 from pathlib import Path
+
+from run_logs import logged_figures
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "signoff/sram16x16.toml"
@@ -32,9 +33,6 @@ FIGURES = [
     ("read_cycle", "access_ns", "read access", "ns", 1),
 ]
 
-FIGURE_LINE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)\s*$")
-
-
 def run_folder(corner, view):
     return ROOT / "build" / "compare" / f"{corner}_{view}"
 
@@ -56,13 +54,8 @@ def read_figures(corner, view):
         logs = sorted((run_folder(corner, view) / "spec" / bench).glob("*/run.log"))
         if len(logs) != 1:
             continue
-        for line in logs[0].read_text(errors="replace").splitlines():
-            match = FIGURE_LINE.match(line)
-            if match:
-                try:
-                    figures[(bench, match.group(1))] = float(match.group(2))
-                except ValueError:
-                    figures[(bench, match.group(1))] = math.nan
+        for name, value in logged_figures(logs[0]).items():
+            figures[(bench, name)] = value
     return figures
 
 

@@ -3,12 +3,13 @@
 import argparse
 import math
 import os
-import re
 import subprocess
 import sys
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
+
+from run_logs import logged_figures
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "signoff/sram16x16.toml"
@@ -41,9 +42,6 @@ BENCHES = [
     ("read_snm", 4, ["snm_worst_mv"]),
 ]
 
-FIGURE_LINE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)\s*$")
-
-
 def rows_by_about():
     """Rows of the configuration and its limits, by the text that signoff's table shows."""
     rows = {}
@@ -75,24 +73,9 @@ def simulate(job):
         return subprocess.run(command, cwd=ROOT, stdout=log, stderr=subprocess.STDOUT).returncode
 
 
-def number(text):
-    try:
-        return float(text)
-    except ValueError:
-        return math.nan
-
-
 def run_figures(out, bench):
     """Figures printed by each run of the bench, one dictionary a run."""
-    runs = []
-    for log in sorted((out / "spec" / bench).glob("*/run.log")):
-        figures = {}
-        for line in log.read_text(errors="replace").splitlines():
-            match = FIGURE_LINE.match(line)
-            if match:
-                figures[match.group(1)] = number(match.group(2))
-        runs.append(figures)
-    return runs
+    return [logged_figures(log) for log in sorted((out / "spec" / bench).glob("*/run.log"))]
 
 
 def judged_rows(out):
