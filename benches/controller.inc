@@ -18,9 +18,9 @@
 
 * Pins to digital
 actrl_inputs
-+ [cycle_done din15 din14 din13 din12 din11 din10 din9 din8 din7 din6 din5 din4 din3 din2 din1 din0
++ [rst_n cycle_done din15 din14 din13 din12 din11 din10 din9 din8 din7 din6 din5 din4 din3 din2 din1 din0
 + addr3 addr2 addr1 addr0 we ce clk]
-+ [ctrl_cycle_done ctrl_din15 ctrl_din14 ctrl_din13 ctrl_din12 ctrl_din11 ctrl_din10 ctrl_din9
++ [ctrl_rst_n ctrl_cycle_done ctrl_din15 ctrl_din14 ctrl_din13 ctrl_din12 ctrl_din11 ctrl_din10 ctrl_din9
 + ctrl_din8 ctrl_din7 ctrl_din6 ctrl_din5 ctrl_din4 ctrl_din3 ctrl_din2 ctrl_din1 ctrl_din0
 + ctrl_addr3 ctrl_addr2 ctrl_addr1 ctrl_addr0 ctrl_we ctrl_ce ctrl_clk]
 + ctrl_input_bridge
@@ -31,9 +31,9 @@ actrl_inputs
 + rise_delay=1p fall_delay=1p)
 
 * Controller
-* Vectors are listed MSB first: cycle_done is in[23], clk is in[0], launch is out[0].
+* Vectors are listed MSB first: rst_n is in[24], clk is in[0], launch is out[0].
 actrl
-+ [ctrl_cycle_done ctrl_din15 ctrl_din14 ctrl_din13 ctrl_din12 ctrl_din11 ctrl_din10 ctrl_din9
++ [ctrl_rst_n ctrl_cycle_done ctrl_din15 ctrl_din14 ctrl_din13 ctrl_din12 ctrl_din11 ctrl_din10 ctrl_din9
 + ctrl_din8 ctrl_din7 ctrl_din6 ctrl_din5 ctrl_din4 ctrl_din3 ctrl_din2 ctrl_din1 ctrl_din0
 + ctrl_addr3 ctrl_addr2 ctrl_addr1 ctrl_addr0 ctrl_we ctrl_ce ctrl_clk]
 + [ctrl_din_l15 ctrl_din_l14 ctrl_din_l13 ctrl_din_l12 ctrl_din_l11 ctrl_din_l10 ctrl_din_l9

@@ -18,7 +18,7 @@ vvss vss 0 0
 .control
 set project_root = $ROOT
 set stimulus_file = $ROOT/benches/stimulus/function.ngs
-tran 50p 642n 0 100p
+tran 50p 652n 0 100p
 source $project_root/benches/function_report.ngs
 .endc
 .end

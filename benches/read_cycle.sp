@@ -17,17 +17,18 @@ vvss vss 0 0
 
 .control
 set project_root = $ROOT
-tran 20p 32n 0 100p
+tran 20p 42n 0 100p
 let cycle_vdd = v(vdd)[0]
 let cycle_half = cycle_vdd / 2
 let cycle_big = 1e308 * 10
 source $project_root/benches/stimulus/read_cycle.ngs
 
-* Access of the second read, from its clock edge to the last dout bit. Word 1
+* Access of the second read, from its clock edge (the third, after the reset
+* edge) to the last dout bit. Word 1
 * is the complement of word 0, so every bit moves.
 let cycle_edge = stim_first + stim_period
 let access_clock = cycle_big - cycle_big
-meas tran access_clock when v(clk)=$&cycle_half rise=2
+meas tran access_clock when v(clk)=$&cycle_half rise=3
 let access_cross = vector(16) * 0
 let cycle_bit = 0
 while cycle_bit lt 16

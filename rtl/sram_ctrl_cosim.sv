@@ -1,11 +1,12 @@
 // sram_ctrl with one input and one output vector, for d_cosim
 module sram_ctrl_cosim (
-    input  logic [23:0] in,
+    input  logic [24:0] in,
     output logic [21:0] out
 );
 
   sram_ctrl controller (
       .clk       (in[0]),
+      .rst_n     (in[24]),
       .ce        (in[1]),
       .we        (in[2]),
       .addr      (in[6:3]),

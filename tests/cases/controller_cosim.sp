@@ -12,6 +12,11 @@ vclk clk_source 0 pulse(0 {vdd} 4.95n 100p 100p 4.9n 10n)
 rclk clk_source clk 100
 cclk clk 0 5f
 
+* Reset, released at 2 ns, before the first edge
+vrst_n rst_n_source 0 pwl(0 0 1.95n 0 2.05n {vdd})
+rrst_n rst_n_source rst_n 200
+crst_n rst_n 0 5f
+
 * Chip enable, low over the ce-low edge at 15 ns only
 vce ce_source 0 pwl(0 {vdd} 7.95n {vdd} 8.05n 0 17.95n 0 18.05n {vdd})
 rce ce_source ce 200
