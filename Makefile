@@ -52,9 +52,15 @@ layout:
 	mkdir -p $(BUILD)/layout
 	$(PYTHON_EXE) layout/sram_array.py $(LAYOUT_GDS)
 
-# Layout picture for the datasheet
-plots: layout
+# The datasheet's plots, from fresh runs under build/plots, outside CI.
+# matplotlib comes from Debian's python3-matplotlib.
+PLOT_PYTHON ?= /usr/bin/python3
+
+plots: $(CTRL_COSIM) layout
 	$(PYTHON_EXE) scripts/plot_layout.py $(LAYOUT_GDS) doc/plots/sram_array_layout.png
+	$(PLOT_PYTHON) scripts/plot_read_cycle.py
+	$(PLOT_PYTHON) scripts/plot_margins.py $(CORES)
+	$(PLOT_PYTHON) scripts/plot_supply.py $(CORES)
 
 # Both configurations side by side. Each log ends with the verdict line. The
 # array's configuration is light and takes one core, the macro's the rest.

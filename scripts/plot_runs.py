@@ -1,0 +1,89 @@
+"""Runs a bench through signoff sim and reruns a copy of one of its decks with extra lines, for the plots."""
+import os
+import shutil
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+CONFIG = "signoff/sram16x16.toml"
+PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+SPICEINIT = PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
+
+
+def commit():
+    """Short hash of the checkout, marked when it has changes."""
+    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
+                          text=True, check=True).stdout.strip()
+    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
+                           capture_output=True, text=True, check=True).stdout.strip()
+    return head + ("+changes" if dirty else "")
+
+
+def simulate(bench, corner, out, at=(), samples=None, jobs=1):
+    """signoff sim of one bench; returns the run folders, sorted."""
+    out = ROOT / out
+    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--out", str(out), "-j", str(jobs)]
+    for point in at:
+        command += ["--at", point]
+    if samples is not None:
+        command += ["--samples", str(samples)]
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    (out / "sim.log").parent.mkdir(parents=True, exist_ok=True)
+    (out / "sim.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise SystemExit(f"signoff sim {bench} failed, see {out / 'sim.log'}")
+    runs = sorted(path.parent for path in (out / "spec" / bench).glob("*/run.log"))
+    if not runs:
+        raise SystemExit(f"signoff sim {bench} left no run in {out}")
+    return runs
+
+
+def rerun(run, saves=(), lines=(), name="plot"):
+    """Copies run.sp with .save lines before .control and lines before the last .endc, and runs it."""
+    deck = (run / "run.sp").read_text().splitlines()
+    control = next(k for k, line in enumerate(deck) if line.strip().lower() == ".control")
+    end = max(k for k, line in enumerate(deck) if line.strip().lower() == ".endc")
+    deck = deck[:control] + list(saves) + deck[control:end] + list(lines) + deck[end:]
+    (run / f"{name}.sp").write_text("\n".join(deck) + "\n")
+    shutil.copy(SPICEINIT, run / ".spiceinit")
+    environment = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(PDK_ROOT))
+    with open(run / f"{name}.log", "w") as log:
+        status = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=run, stdout=log,
+                                stderr=subprocess.STDOUT, env=environment).returncode
+    if status != 0:
+        raise SystemExit(f"ngspice failed on {run / name}.sp, see {run / name}.log")
+    return run / f"{name}.log"
+
+
+def read_table(path):
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames, by name."""
+    lines = path.read_text().split("\n")
+    names = lines[0].split()
+    columns = {name: [] for name in names}
+    for line in lines[1:]:
+        fields = line.split()
+        if not fields:
+            continue
+        if len(fields) != len(names):
+            raise SystemExit(f"{path}: a row of {len(fields)} fields under {len(names)} names")
+        for name, field in zip(names, fields):
+            columns[name].append(float(field))
+    if not columns or not columns[names[0]]:
+        raise SystemExit(f"{path}: no data")
+    return columns
+
+
+def logged_values(log, tag):
+    """Numbers that a rerun echoed as 'tag value', in order."""
+    values = []
+    for line in log.read_text(errors="replace").splitlines():
+        fields = line.split()
+        if len(fields) == 2 and fields[0] == tag:
+            values.append(float(fields[1]))
+    if not values:
+        raise SystemExit(f"{log}: no '{tag}' line")
+    return values
+
+
+def footer(figure, text):
+    figure.text(0.01, 0.005, text, fontsize=6, color="0.35", ha="left", va="bottom")
