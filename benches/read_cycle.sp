@@ -43,6 +43,12 @@ source $project_root/benches/measure/access.ngs
 let access_sense = bits_expect[16, 31]
 source $project_root/benches/measure/access_edges.ngs
 
+* end of the second read, when cycle_done falls once precharge has restored
+* the replica bitline; the third cycle has ce low, so this is the last fall
+let cycle_done_fall = cycle_big - cycle_big
+meas tran cycle_done_fall when v(cycle_done)=$&cycle_half fall=last
+let cycle_end_ns = (cycle_done_fall - access_clock) * 1e9
+
 * energy drawn from vdd over the second cycle, leakage included
 let cycle_end = cycle_edge + stim_period
 let cycle_charge = cycle_big - cycle_big
@@ -92,6 +98,7 @@ if cycle_valid ne 1
   let access_skew_pct = access_ns
   let energy_pj = access_ns
   let idle_ua = access_ns
+  let cycle_end_ns = access_ns
 end
 if access_ns eq access_ns
   echo "access_ns = $&access_ns"
@@ -102,6 +109,11 @@ if energy_pj eq energy_pj
   echo "energy_pj = $&energy_pj"
 else
   echo "energy_pj = nan"
+end
+if cycle_end_ns gt 0
+  echo "cycle_end_ns = $&cycle_end_ns"
+else
+  echo "cycle_end_ns = nan"
 end
 if idle_ua eq idle_ua
   echo "idle_ua = $&idle_ua"
