@@ -87,3 +87,16 @@ compare: $(CTRL_COSIM) layout
 .PHONY: crossings
 crossings: $(CTRL_COSIM) layout
 	$(PYTHON) scripts/crossings.py -j $(CORES)
+
+# Controller benches in Icarus around the timed model
+.PHONY: controller_bench controller_reset
+
+controller_bench:
+	mkdir -p $(BUILD)/controller_bench
+	SIGNOFF_DIR=$(abspath $(BUILD))/controller_bench benches/icarus_bench.sh controller_bench failures | tee $(BUILD)/controller_bench.log
+	grep -q '^failures = 0$$' $(BUILD)/controller_bench.log
+
+controller_reset:
+	mkdir -p $(BUILD)/controller_reset
+	SIGNOFF_DIR=$(abspath $(BUILD))/controller_reset benches/icarus_bench.sh controller_reset unknown_outputs | tee $(BUILD)/controller_reset.log
+	grep -q '^unknown_outputs = 0$$' $(BUILD)/controller_reset.log
