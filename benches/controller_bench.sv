@@ -68,6 +68,7 @@ module controller_bench;
   realtime write_done_ns = -1.0;
   realtime reset_time = -1.0;
   real access_ns;
+  real wordline_ns;
   bit started = 0;
 
   int edges = 0;
@@ -84,6 +85,7 @@ module controller_bench;
       reference[word] = 'x;
     access_ns = dut.CONTROLLER_NS + dut.LAUNCH_TO_WORDLINE_NS
         + dut.WORDLINE_TO_SAE_NS + dut.SAE_TO_DOUT_NS;
+    wordline_ns = dut.CONTROLLER_NS + dut.LAUNCH_TO_WORDLINE_NS;
     $display("model access time %0.3f ns", access_ns);
     if (!(access_ns > 0.1 && access_ns < 4.5))
       fail("model access time outside the bench's 0.1 to 4.5 ns window");
@@ -258,7 +260,7 @@ module controller_bench;
     cycle(1'b0, 1'bx, 4'bx, 16'bx, 0, NO_RESET);
   endtask
 
-  // Resets a write in flight halfway between launch and cycle_done.
+  // Resets a write in flight halfway between its wordline and cycle_done.
   // Across an edge, rst_n stays low over the next edge and is released in
   // the middle of the cycle after it.
   always @(posedge clk)
@@ -268,10 +270,10 @@ module controller_bench;
       mode = reset_request;
       address = reset_address;
       reset_request = NO_RESET;
-      if (write_done_ns <= 0.0) begin
-        fail("no write cycle length measured before a reset in a write");
+      if (write_done_ns <= wordline_ns) begin
+        fail("no write ending after its wordline measured before a reset in a write");
       end else begin
-        #(write_done_ns / 2.0);
+        wait_until(edge_time + (wordline_ns + write_done_ns) / 2.0);
         if (launch !== 1'b1 || we_l !== 1'b1)
           fail("reset missed the write in flight");
         rst_n = 1'b0;
