@@ -71,8 +71,9 @@ of the revised plan added the rows after those.
      - Medium
      - The logic fault becomes an address register that loads while ce is
        low.
-     - controller_bench is not built yet (pending). The same slip, tried on
-       a copy of the controller, fails the hold test of
+     - controller_bench, through the fault entry address_load_ce_low
+       (2924 failures). Before the bench existed, the same slip tried on
+       a copy of the controller failed the hold test of
        tests/cases/controller_cosim.sp.
    * - No bench writes a mismatched cell within the real write pulse. The
        write_margin sweep gives the cell unlimited time, and the function
@@ -128,10 +129,12 @@ of the revised plan added the rows after those.
        registers at once would drop we_l inside a write and fire sae on
        bitlines that the write drivers still hold low.
      - Medium
-     - rst_n must clear launch at once and the input registers at the next
-       rising edge, and the macro benches must hold it low across one edge.
-     - Not built yet. The controller's reset comes with its flow and timing,
-       and controller_reset and controller_bench are on the pending list.
+     - rst_n clears launch at once and the input registers at the next
+       rising edge, and the macro benches hold it low across one edge.
+     - controller_reset (no unknown output bit after a reset edge taken with
+       every other pin unknown), and controller_bench, which resets writes
+       in flight. A copy of the controller whose registers clear at once on
+       rst_n gave 920 failures in controller_bench.
    * - The launch in the macro benches crosses later than the flop's
        Liberty delay, which is also taken at the wrong temperature for the
        ss and sf corners, so a model starting from Liberty would be short
