@@ -61,7 +61,6 @@ module controller_bench;
   logic cycle_enabled;
   logic cycle_is_write;
   logic cycle_is_read;
-  logic cycle_reset;
   realtime edge_time = -1.0;
   realtime read_time = -1.0;
   realtime done_time = -1.0;
@@ -99,7 +98,6 @@ module controller_bench;
     cycle_enabled = 0;
     cycle_is_write = 0;
     cycle_is_read = 0;
-    cycle_reset = (rst_n !== 1'b1);
     if (rst_n !== 1'b1) begin
       expected_we = 1'b0;
       expected_addr = '0;
@@ -219,6 +217,13 @@ module controller_bench;
 
   function automatic logic [15:0] random_word();
     return 16'($random(seed));
+  endfunction
+
+  function automatic bit any_known();
+    for (int word = 0; word < 16; word++)
+      if (known[word])
+        return 1;
+    return 0;
   endfunction
 
   // Applies the inputs for the next rising edge and waits for it. A late
@@ -359,7 +364,7 @@ module controller_bench;
       reset_gap++;
       if (choice < 20) begin
         cycle(1'b0, $random(seed), address, random_word(), $random(seed), NO_RESET);
-      end else if (choice < 55) begin
+      end else if (choice < 55 && any_known()) begin
         while (!known[address])
           address = address + 1;
         read_word(address, $random(seed));
