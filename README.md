@@ -174,10 +174,13 @@ bits (launch, we_l, addr_l, din_l) seen unknown or floating at any
 change and every 100 ps over the next 40 cycles.
 
 The two rows were run by `signoff sim signoff/sram16x16.toml BENCH
---corner tt` at commit 202573f, with the model's default figures
-(1.44 ns access). The fault row comes from `signoff run -j 1
-signoff/sram16x16.toml --only faults` at commit 1acfc8e, which was
-stopped after the fault runs and before its clean rerun of every row.
+--corner tt` at commit f072893, with the model's default figures
+(1.44 ns access). That run of controller_bench checked 1,490 reads,
+1,826 writes, 771 ce-low cycles and 83 resets inside a write. The fault
+row comes from `signoff run -j 1 signoff/sram16x16.toml --only faults`
+at commit 065c147, which was stopped after the fault runs and before its
+clean rerun of every row. The patch applied by hand to a copy at commit
+f072893 gave the same 2924 failures.
 
 | Row | Limit | Result | Run folder |
 |---|---|---|---|
