@@ -1,0 +1,7 @@
+# Timing repair with the propagated clock
+set ::clock_tree_built 1
+source $::env(CONTROLLER_SDC)
+estimate_parasitics -placement
+repair_timing_helper
+detailed_placement
+check_placement -verbose
