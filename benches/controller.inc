@@ -5,16 +5,19 @@
 * ngspice reads an included file as it is, so a $ROOT written here would reach
 * d_cosim unexpanded. d_cosim then only prints a message and holds every output low.
 *
-* Timing comes from the kit's standard-cell Liberty, sg13g2_dfrbpq_1 (the flop that
-* synthesis maps every register to), CLK to Q arc, 96.6 ps clock slew, 20 fF load
-* interpolated between the 1 fF and 23.4 fF columns. The corner follows vdd: slow
-* (1.08 V, 125 C) below 1.14 V, fast (1.32 V, -40 C) above 1.26 V, typical (1.2 V, 25 C)
-* in between. Figures below are given as slow / typical / fast.
-*
-* The delay stands for one flop only. The routed controller's clock tree and port
-* buffers are not in it yet. Once the controller is routed, the delay must be its
-* slow-corner clk pin to launch pin delay with propagated clock, and the timed
-* model must use the same figure.
+* Timing comes from the controller stage, the routed controller's clk pin to launch
+* pin path simulated in kit standard cells at every point where a macro bench runs
+* (benches/controller_stage.sp). The table below picks this run's point by the
+* corner library's ctl parameters, vdd and the temperature, and a run at a point
+* that it lacks stops with an error.
+.include controller_stage.inc
+
+* Output resistance
+* Every output leaves the routed controller through sg13g2_buf_1. Its Liberty
+* delay slope from 1 fF to 23.4 fF at 96.6 ps input slew, mean of the two edges
+* (rise 4.58 / 2.96 / 1.94 kohm, fall 4.06 / 2.53 / 1.73 kohm at slow / typical /
+* fast), picked from vdd: slow below 1.14 V, fast above 1.26 V.
+.param ctrl_output_resistance = {vdd < 1.14 ? 4.32k : vdd > 1.26 ? 1.83k : 2.74k}
 
 * Pins to digital
 actrl_inputs
@@ -40,9 +43,15 @@ actrl
 + ctrl_din_l8 ctrl_din_l7 ctrl_din_l6 ctrl_din_l5 ctrl_din_l4 ctrl_din_l3 ctrl_din_l2 ctrl_din_l1
 + ctrl_din_l0 ctrl_addr_l3 ctrl_addr_l2 ctrl_addr_l1 ctrl_addr_l0 ctrl_we_l ctrl_launch]
 + ctrl_cosim
+* The stage runs to the launch pin at mid-rail. The bridge's ramp reaches
+* mid-rail half a ramp after the delay, and the output resistance into the
+* macro's load adds its RC on top, so both come off the stage.
+.param ctrl_slot1_delay = {ctrl_slot1_stage - ctrl_slot1_rise/0.6/2 - ctrl_output_resistance*ctrl_slot1_load}
+.param ctrl_slot2_delay = {ctrl_slot2_stage - ctrl_slot2_rise/0.6/2 - ctrl_output_resistance*ctrl_slot2_load}
+* 1 s where no slot has this temperature, which the check below stops at
 .model ctrl_cosim d_cosim(simulation={controller_library}
-* cell_rise 372 / 250 / 171 ps, the larger edge (cell_fall 361 / 238 / 166 ps)
-+ delay={vdd < 1.14 ? 372p : vdd > 1.26 ? 171p : 250p})
++ delay={abs(temper - ctrl_slot1_temp) < 0.5 ? ctrl_slot1_delay
++ : abs(temper - ctrl_slot2_temp) < 0.5 ? ctrl_slot2_delay : 1})
 
 * Digital to pins
 actrl_outputs
@@ -55,18 +64,13 @@ actrl_outputs
 + ctrl_din_l2_drive ctrl_din_l1_drive ctrl_din_l0_drive ctrl_addr_l3_drive
 + ctrl_addr_l2_drive ctrl_addr_l1_drive ctrl_addr_l0_drive ctrl_we_l_drive ctrl_launch_drive]
 + ctrl_output_bridge
-* The bridge ramps linearly over t_rise and t_fall from rail to rail, so the Liberty
-* 20 to 80 % transitions are divided by 0.6.
+* The bridge ramps linearly from rail to rail, so the stage's 20 to 80 % edges
+* of launch are divided by 0.6.
 .model ctrl_output_bridge dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2}
-* rise_transition 139 / 90 / 58 ps
-+ t_rise={vdd < 1.14 ? 232p : vdd > 1.26 ? 97p : 150p}
-* fall_transition 114 / 69 / 47 ps
-+ t_fall={vdd < 1.14 ? 189p : vdd > 1.26 ? 79p : 115p})
++ t_rise={abs(temper - ctrl_slot2_temp) < 0.5 ? ctrl_slot2_rise/0.6 : ctrl_slot1_rise/0.6}
++ t_fall={abs(temper - ctrl_slot2_temp) < 0.5 ? ctrl_slot2_fall/0.6 : ctrl_slot1_fall/0.6})
 
-* Output resistance
-* slope of cell_rise and cell_fall from 1 fF to 23.4 fF, mean of the two edges
-* (rise 4.57 / 2.94 / 1.89 kohm, fall 4.03 / 2.45 / 1.65 kohm)
-.param ctrl_output_resistance = {vdd < 1.14 ? 4.30k : vdd > 1.26 ? 1.77k : 2.70k}
+* Output resistors
 rctrl_launch ctrl_launch_drive launch {ctrl_output_resistance}
 rctrl_we_l ctrl_we_l_drive we_l {ctrl_output_resistance}
 rctrl_addr_l0 ctrl_addr_l0_drive addr_l0 {ctrl_output_resistance}
@@ -89,3 +93,19 @@ rctrl_din_l12 ctrl_din_l12_drive din_l12 {ctrl_output_resistance}
 rctrl_din_l13 ctrl_din_l13_drive din_l13 {ctrl_output_resistance}
 rctrl_din_l14 ctrl_din_l14_drive din_l14 {ctrl_output_resistance}
 rctrl_din_l15 ctrl_din_l15_drive din_l15 {ctrl_output_resistance}
+
+* Stop at a point that the stage table lacks
+* The delay's temperature test holds only once an analysis has set the
+* temperature, so we repeat it here on the run's .temp (27 C when none is given).
+.csparam ctrl_check_slot1 = {ctrl_slot1_temp}
+.csparam ctrl_check_slot2 = {ctrl_slot2_temp}
+.control
+let ctrl_run_temp = 27
+if $?temp
+  let ctrl_run_temp = $temp
+end
+if abs(ctrl_run_temp - ctrl_check_slot1) > 0.5 & abs(ctrl_run_temp - ctrl_check_slot2) > 0.5
+  echo Error: benches/controller_stage.inc has no controller stage for this corner library, vdd and temperature
+  quit 1
+end
+.endc

@@ -9,10 +9,11 @@ rm -rf "$work"
 mkdir -p "$work"
 
 # The flow writes a few files into its working folder, so it runs in ours.
+# One thread, because placement and repair with more gave another netlist.
 cd "$work"
 status=0
 make -f "$flow_home/Makefile" FLOW_HOME="$flow_home" DESIGN_CONFIG="$root/flow/config.mk" \
-  WORK_HOME="$work" NUM_CORES="${FLOW_CORES:-1}" finish > flow.log 2>&1 || status=$?
+  WORK_HOME="$work" NUM_CORES=1 finish > flow.log 2>&1 || status=$?
 if [ $status -ne 0 ]; then
   echo "flow failed (exit $status), last lines of $work/flow.log:"
   tail -n 20 flow.log
