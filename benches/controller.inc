@@ -105,7 +105,7 @@ if $?temp
   let ctrl_run_temp = $temp
 end
 if abs(ctrl_run_temp - ctrl_check_slot1) > 0.5 & abs(ctrl_run_temp - ctrl_check_slot2) > 0.5
-  echo Error: benches/controller_stage.inc has no controller stage for this corner library, vdd and temperature
+  echo Error: no row of benches/controller_stage.inc fits this corner library and vdd at this temperature
   quit 1
 end
 .endc

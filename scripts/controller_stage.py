@@ -223,9 +223,11 @@ def macro_launch_load():
     return lines
 
 
-def write_netlist():
-    ports, instances = read_verilog(FLOW_RESULTS / "6_final.v")
-    wire_caps = read_spef(FLOW_RESULTS / "6_final.spef")
+def write_netlist(results=FLOW_RESULTS, netlist=NETLIST):
+    ports, instances = read_verilog(results / "6_final.v")
+    if not {CLOCK_PORT, LAUNCH_PORT} <= ports:
+        raise ValueError(f"the routed netlist lacks the port {CLOCK_PORT} or {LAUNCH_PORT}")
+    wire_caps = read_spef(results / "6_final.spef")
     outputs = output_pins()
     kit_ports = cell_ports()
     drivers, loads = drivers_and_loads(instances, outputs)
@@ -311,8 +313,8 @@ def write_netlist():
     lines.append(".ends controller_stage")
     lines.append("")
     lines += macro_launch_load()
-    NETLIST.write_text("\n".join(lines) + "\n")
-    print(f"wrote {NETLIST.relative_to(ROOT)}: {len(path)} cells on the path, {len(nets)} nets")
+    netlist.write_text("\n".join(lines) + "\n")
+    print(f"wrote {netlist}: {len(path)} cells on the path, {len(nets)} nets")
 
 
 # Points and runs
@@ -465,7 +467,7 @@ def write_table(results):
 
 def run_table(jobs):
     if not NETLIST.exists():
-        raise SystemExit(f"{NETLIST} is missing; run this script with 'netlist' after make flow")
+        raise SystemExit(f"{NETLIST} is missing, so run this script with 'netlist' after make flow")
     wanted = points()
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         results = list(pool.map(simulate, wanted))
