@@ -69,6 +69,18 @@ signoff: $(CTRL_COSIM) layout
 	cat $(BUILD)/signoff_sram16x16.log $(BUILD)/signoff_sram_array.log; \
 	test $$macro_status -eq 0 && test $$array_status -eq 0
 
+# Controller through the stock flow; results under build/flow
+.PHONY: flow controller-stage
+
+flow:
+	flow/run.sh
+
+# The routed controller's clk to launch stage: its netlist from the flow's
+# result, then its runs at every point of the macro benches and their table
+controller-stage: flow
+	$(PYTHON) scripts/controller_stage.py netlist
+	$(PYTHON) scripts/controller_stage.py table -j $(CORES)
+
 # Our own measurement of LU.b and the wide-metal spacing rules on the array
 .PHONY: rules
 
