@@ -494,3 +494,74 @@ With commit 086bd33, the same command with ``--corner sf,ss`` into
 build/after_pulse gave a worst write slack of 1119 ps at sf (sample 2)
 and 1354 ps at ss (sample 2). Samples 2 and 3 at sf came within 4 ps of
 their values from the operating point.
+
+Controller stage from one flop at the wrong temperature
+-------------------------------------------------------
+
+The d_cosim delay used to be sg13g2_dfrbpq_1's Liberty clock-to-output
+delay at the library corner picked from vdd (372 ps below 1.14 V). It left
+out the routed controller's clock tree and output buffer, and the slow
+library is at 125 C while ss and sf run at -20 C. The controller now goes
+through the stock flow (``make flow``), and scripts/controller_stage.py
+takes the clk pin to launch pin path from the routed result: two
+sg13g2_buf_4 of the clock tree, the launch flop and the sg13g2_buf_1 port
+buffer, with each net's extracted wire, every other cell on those nets as
+a kit cell, and the macro's launch input stage behind the pin. That path
+runs in transistors at each point where a macro bench runs, and
+benches/controller_stage.inc holds the results, which controller.inc
+reads. At ss, -20 C the stage is 747.3 ps and at tt 474.1 ps
+(``make controller-stage CORES=2``, table committed in 28d0248). Read
+access at ss went from 2.28 ns to 2.48 ns at -20 C and 2.46 ns at 100 C
+(``signoff sim signoff/sram16x16.toml read_cycle --corner ss --samples 0``
+at commit 28d0248).
+
+Port report read the wrong units and a missing call
+---------------------------------------------------
+
+The first flow run stopped in our final-report hook (flow/ports.tcl) at
+``sta::cmd_scene_or_corner``, which this OpenROAD build does not have. The
+hook now takes the Total row of ``report_power -corner``. Its first slacks
+read 163036004 instead of 0.163 ns, because ``get_property ... slack``
+already gives the session's unit and the hook converted it a second time.
+flow_figures.py now also checks that the hook's worst slacks over both
+corners equal the flow's own combined ones within 1 ps, and prints nan
+otherwise.
+
+Routed netlist changed with the thread count
+--------------------------------------------
+
+The same flow run on two threads and on one gave different netlists (the
+launch port's buffer was output49 on one and output66 on the other), so the
+stage netlist would have depended on the machine's settings. flow/run.sh
+always runs the flow on one thread, and two runs then gave the same
+6_final.v. It takes about 70 s.
+
+Temperature in the stage lookup
+-------------------------------
+
+ngspice knows ``temper`` neither in ``.param`` nor through a ``.func``
+argument (the lookup silently fell through to its default). In a model
+parameter it works, but only once an analysis has set the temperature. A
+check in ``.control`` that read the d_cosim delay before the run saw it at
+27 C and stopped ss, -20 C as a point without a row. The table therefore
+resolves process and supply with ``.param``, leaves two temperature slots
+to the model line, and the check compares the run's ``.temp`` with the
+slots' temperatures, which ``.csparam`` hands to ``.control``.
+
+Launch in read_cycle crosses later than the stage
+-------------------------------------------------
+
+With the new table, the cosim test deck (tests/cases/controller_launch_ss.sp,
+1 ps steps) puts launch 744.4 ps after the clock pin against a stage of
+747.4 ps. In read_cycle at ss, -20 C (a copy of the run above with the
+launch crossings measured, build/launch_ss) launch crossed mid-rail
+756.9 ps after the clock edge of the first read and 775.2 ps after that of
+the second. The adc bridge sees the clock's threshold only at a time
+point, and the bench took its first point past mid-rail 12 ps and 30 ps
+after the crossing, which is the whole excess. With the routed
+controller's clock input (sg13g2_buf_4 and 7.7 fF of wire) on the clock
+pin of that copy (build/launch_ss2), the bench took finer steps at the
+edge and launch crossed at 757.7 ps and 759.0 ps. Neither change is in
+the benches yet. A clock source that breaks its 100 ps edge into 10 ps PWL
+segments, or that clock input load in the macro benches, would hold the
+error near 10 ps.

@@ -91,9 +91,11 @@ of the revised plan added the rows after those.
      - The d_cosim delay must come from the routed controller's slow-corner
        timing, clk pin to launch pin with propagated clock, and the timed
        model must use the same figure.
-     - Not built yet, because the controller has not been through the flow.
-       The rule is written in benches/controller.inc, and the case is on
-       the pending list.
+     - Built for the benches. The controller goes through the stock flow
+       (controller_flow), and the d_cosim delay comes from the routed clk
+       pin to launch pin path in transistors at every corner (next row).
+       Read access at ss rose from 2.28 to 2.48 ns. The timed model must
+       still take the same stage.
    * - The offset search could draw a new amplifier at every reset, which
        pulls the reported sigma low.
      - High
@@ -140,8 +142,13 @@ of the revised plan added the rows after those.
      - The controller stage must be a transistor run of the routed
        clk-to-launch path at each corner, with the bridge's half ramp and
        the launch net's RC taken off the d_cosim delay.
-     - Not built yet. It waits for the routed controller and is on the
-       pending list with the controller's clock tree.
+     - benches/controller_stage.sp and its table, written by
+       scripts/controller_stage.py, and tests/cases/controller_launch_tt.sp
+       and controller_launch_ss.sp (launch within 3 ps of the stage).
+       tests/cases/controller_stage_table.py checks each row's pick and the
+       stop at a point without one. In read_cycle at ss the launch still
+       crosses 10 to 28 ps late, from the bench's time step at the clock
+       edge (design notes).
    * - Drawing the array would strip the estimated wire loads from every
        schematic run, so a comparison would count all wiring as extraction
        error.
