@@ -196,6 +196,32 @@ by scripts/plot_layout.py.
 
 ![The drawn array](doc/plots/sram_array_layout.png)
 
+## Controller
+
+rtl/sram_ctrl.sv goes through the stock OpenROAD flow on ihp-sg13g2 by one
+script, flow/run.sh (`make flow`). The flow loads the slow (1.08 V, 125 C)
+and fast (1.32 V, -40 C) libraries together, times a 10 ns clock with 5%
+early and late derates, and repairs timing once the clock tree is built and
+propagated. flow/sram_ctrl.sdc gives the port budgets and their reasons:
+the inputs leave the core's flops with 60% of the period used, cycle_done
+may fall up to 7 ns after the edge, and every output must settle within
+1 ns of it. The controller_flow bench prints the flow's figures:
+
+| Figure | slow | fast |
+|---|---|---|
+| Worst setup or hold slack | 0.163 ns (setup) | 0.195 ns (hold) |
+| Power at 100 MHz, the flow's default activity | 140 uW | 214 uW |
+
+It routed with no violation. These come from `signoff sim
+signoff/sram16x16.toml controller_flow --corner tt` at commit d09671b,
+which also prints each input's setup and hold time at the pins.
+
+In the macro benches the controller runs in d_cosim, and its delay comes
+from the routed clk pin to launch pin path in transistors
+(benches/controller_stage.sp), run at every point where a macro bench runs
+by `make controller-stage`. The stage is 474 ps at tt and 747 ps at ss,
+-20 C (benches/controller_stage.inc).
+
 ## Layout of the project
 
 | Folder | Contents |
