@@ -1,5 +1,5 @@
 * Controller stage: routed clk pin to launch pin in kit standard cells, stage delay
-* Needs SIGNOFF_HEADER (models, .temp and vdd), PDK_ROOT and ROOT in the environment
+* Run in place, with SIGNOFF_HEADER (models, .temp and vdd) and PDK_ROOT in the environment
 .include $SIGNOFF_HEADER
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include ../spice/controller_stage.spice
@@ -50,7 +50,7 @@ let stage_rise[1] = rise_to
 let stage_fall = vector(2)
 let stage_fall[0] = fall_from
 let stage_fall[1] = fall_to
-source $ROOT/benches/measure/stage_delay.ngs
+source $inputdir/measure/stage_delay.ngs
 
 echo stage_ps = $&stage_ps
 echo launch_rise_ps = $&launch_rise_ps

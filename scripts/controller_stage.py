@@ -390,7 +390,7 @@ def simulate(point):
     (folder / "header.spice").write_text(header(*point))
     shutil.copy(KIT / "libs.tech" / "ngspice" / ".spiceinit", folder / ".spiceinit")
     environment = dict(os.environ, SIGNOFF_HEADER=str(folder / "header.spice"), PDK="ihp-sg13g2",
-                       PDK_ROOT=str(PDK_ROOT), ROOT=str(ROOT))
+                       PDK_ROOT=str(PDK_ROOT))
     with open(folder / "run.log", "w") as log:
         status = subprocess.run(["ngspice", "-b", str(DECK)], cwd=folder, env=environment,
                                 stdout=log, stderr=subprocess.STDOUT).returncode
