@@ -25,6 +25,7 @@ VERILOG = """module sram_ctrl (clk, ce, launch, we_l);
  sg13g2_or2_1 gate (.A(ce), .B(q_net), .X(d_net));
  sg13g2_buf_1 out_launch (.A(q_net), .X(launch));
  sg13g2_buf_1 out_we (.A(we_q), .X(we_l));
+ sg13g2_and2_1 both (.A(leaf_net), .B(q_net), .X(both_out));
 endmodule
 """
 
@@ -88,11 +89,12 @@ def main():
     flop_right = "xlaunch__DFF_ q_net leaf_net flop_inputs flop_inputs vdd vss sg13g2_dfrbpq_1" in text
     verdict("stage_netlist_known", path_line == "* Path: " + " -> ".join(order) and wires_right and flop_right)
 
-    # Off-path cells load the path nets with their other inputs low, and
-    # cells off every path net stay out
+    # Off-path cells load the path nets with their other inputs low, once
+    # each however many path nets they sit on, and cells off every path net stay out
     loads_right = ("xother_leaf open_other_leaf_X root_net vdd vss sg13g2_buf_4" in text
                    and "xwe_l__DFF_ open_we_l__DFF__Q leaf_net vss vss vdd vss sg13g2_dfrbpq_1" in text
                    and "xgate open_gate_X vss q_net vdd vss sg13g2_or2_1" in text
+                   and text.count("xboth ") == 1 and "leaf_net q_net" in text
                    and "xout_we" not in text and "xmacro launch_load vdd vss macro_launch_load" in text)
     verdict("stage_netlist_loads", loads_right)
 
