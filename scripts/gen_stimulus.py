@@ -58,14 +58,28 @@ def pin(name, levels):
             f"c{name} {name} vss {PIN_FF}f\n")
 
 
+def clock(periods):
+    """Clock PWL with a point at mid-rail on every edge."""
+    # The controller's input bridge sees the clock only at time points, and
+    # with 100 ps steps it saw mid-rail up to 30 ps late. A point at mid-rail
+    # is a breakpoint, so the simulator lands on the crossing.
+    edge = EDGE_PS / 1000
+    points = [(0.0, "0")]
+    for k in range(periods):
+        for middle, start, end in ((RESET_EDGE_NS + k * PERIOD_NS, "0", "{vdd}"),
+                                   (RESET_EDGE_NS + (k + 0.5) * PERIOD_NS, "{vdd}", "0")):
+            points += [(middle - edge / 2, start), (middle, "{vdd/2}"), (middle + edge / 2, end)]
+    text = " ".join(f"{t:.3f}n {v}" for t, v in points)
+    return f"vclk clk_source 0 pwl({text})\n"
+
+
 def stimulus(name):
     # The reset cycle sees the first cycle's inputs
     cycles = sequence(name)
     cycles = cycles[:1] + cycles
     edge = EDGE_PS / 1000
     lines = [HEADER, f"* A reset cycle and {len(cycles) - 1} cycles at {PERIOD_NS:g} ns, inputs through {SOURCE_OHMS} ohm\n",
-             f"vclk clk_source 0 pulse(0 {{vdd}} {RESET_EDGE_NS - edge / 2:.3f}n {EDGE_PS}p {EDGE_PS}p"
-             f" {PERIOD_NS / 2 - edge:.3f}n {PERIOD_NS:g}n)\n",
+             clock(len(cycles) + 1),
              f"rclk clk_source clk {SOURCE_OHMS}\n", f"cclk clk vss {PIN_FF}f\n"]
     lines.append(pin("rst_n", [0] + [1] * (len(cycles) - 1)))
     lines.append(pin("ce", [c[0] for c in cycles]))
