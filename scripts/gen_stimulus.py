@@ -31,6 +31,10 @@ def sequence(name):
         words = (0, 5, 10, 15)
     elif name == "read_cycle":
         return [(1, 0, 0, 0), (1, 0, 1, 0), (0, 0, 1, 0)]
+    elif name == "model_read":
+        return [(1, 0, 0, 0)]
+    elif name == "model_timing":
+        return [(1, 0, 0, 0), (1, 1, 0, word_value("inverse", 0)), (0, 0, 0, 0)]
     else:
         raise ValueError(name)
     cycles = []
@@ -110,6 +114,10 @@ def main():
         (OUT / f"{name}.inc").write_text(stimulus(name))
         initial = "checkerboard" if name == "read_cycle" else "inverse"
         (OUT / f"{name}.ngs").write_text(expectations(name, initial))
+
+    # The timed model's runs check their own results
+    for name in ("model_read", "model_timing"):
+        (OUT / f"{name}.inc").write_text(stimulus(name))
 
 
 if __name__ == "__main__":
