@@ -8,20 +8,22 @@
 // once launch has cleared, so the controller sees the macro's own handshake.
 
 // Corner figures. The timed_model bench writes a file of these defines for its
-// corner, and a build names it with +define+SRAM16X16_CORNER="file". Without
-// it the model takes the figures below.
+// corner, and a build names it with -DSRAM16X16_CORNER=\"file\". Without
+// it the model takes the typical corner's figures below, from the timed_model
+// bench at tt on commit 8f7737e (signoff sim ... --corner tt --out build/tm_tt),
+// whose controller stage was the d_cosim controller's clk to launch.
 `ifdef SRAM16X16_CORNER
 `include `SRAM16X16_CORNER
 `else
-`define SRAM16X16_CONTROLLER_NS            0.330
-`define SRAM16X16_LAUNCH_TO_WORDLINE_NS    0.450
-`define SRAM16X16_WORDLINE_TO_SAE_NS       0.350
-`define SRAM16X16_SAE_TO_DOUT_NS           0.310
-`define SRAM16X16_LAUNCH_TO_READ_DONE_NS   0.700
-`define SRAM16X16_LAUNCH_TO_WRITE_DONE_NS  1.000
-`define SRAM16X16_CLEAR_TO_DONE_LOW_NS     0.700
-`define SRAM16X16_READ_ENERGY_PJ           2.560
-`define SRAM16X16_WRITE_ENERGY_PJ          2.000
+`define SRAM16X16_CONTROLLER_NS            0.3808
+`define SRAM16X16_LAUNCH_TO_WORDLINE_NS    0.4936
+`define SRAM16X16_WORDLINE_TO_SAE_NS       0.2908
+`define SRAM16X16_SAE_TO_DOUT_NS           0.2872
+`define SRAM16X16_LAUNCH_TO_READ_DONE_NS   0.7326
+`define SRAM16X16_LAUNCH_TO_WRITE_DONE_NS  1.2999
+`define SRAM16X16_CLEAR_TO_DONE_LOW_NS     1.3497
+`define SRAM16X16_READ_ENERGY_PJ           2.5536
+`define SRAM16X16_WRITE_ENERGY_PJ          1.6451
 `endif
 
 module sram16x16_model #(
@@ -31,12 +33,13 @@ module sram16x16_model #(
     parameter real WORDLINE_TO_SAE_NS    = `SRAM16X16_WORDLINE_TO_SAE_NS,     // replica discharge, detector and sae
     parameter real SAE_TO_DOUT_NS        = `SRAM16X16_SAE_TO_DOUT_NS,         // sense amplifier and output latch
 
-    // cycle end, launch pin to cycle_done rising, and launch clearing to cycle_done falling
+    // Cycle end, launch pin to cycle_done rising, and cycle_done's width. The RTL
+    // controller clears launch at once, so the width takes in its clear delay.
     parameter real LAUNCH_TO_READ_DONE_NS  = `SRAM16X16_LAUNCH_TO_READ_DONE_NS,
     parameter real LAUNCH_TO_WRITE_DONE_NS = `SRAM16X16_LAUNCH_TO_WRITE_DONE_NS,
     parameter real CLEAR_TO_DONE_LOW_NS    = `SRAM16X16_CLEAR_TO_DONE_LOW_NS,
 
-    // energy of one cycle from vdd
+    // energy of one cycle from vdd, summed in energy_pj
     parameter real READ_ENERGY_PJ  = `SRAM16X16_READ_ENERGY_PJ,
     parameter real WRITE_ENERGY_PJ = `SRAM16X16_WRITE_ENERGY_PJ
 ) (
