@@ -48,9 +48,9 @@ xwriterep vss vss rbl vdd vdd vss write_driver
 xsenserep rbl vdd vss sarep sabrep vdd vss sense_amp
 crbl rbl vss 2f
 
-* Data columns as the load of pre_b, wden and sae. Each bitline lumps the
-* array's wiring and the other 15 cells into one capacitor, so that row 0
-* still opens a split under every sense amplifier.
+* Data columns as the load of pre_b, wden and sae. Each bitline carries the
+* mean extracted capacitance of a drawn bitline and row 0's cell, so that
+* every sense amplifier still sees a split and resolves.
 .subckt load_column bl blb pre_b wden sae din_l dout vdd vss
 xpre bl blb pre_b vdd precharge
 xwrite din_l wden bl blb vdd vss write_driver
