@@ -494,3 +494,31 @@ With commit 086bd33, the same command with ``--corner sf,ss`` into
 build/after_pulse gave a worst write slack of 1119 ps at sf (sample 2)
 and 1354 ps at ss (sample 2). Samples 2 and 3 at sf came within 4 ps of
 their values from the operating point.
+
+Timed model runs that voided themselves
+---------------------------------------
+
+Three early timed_model runs at tt printed nan, each stopped by one of the
+bench's own checks. In the first, the timing run read word 0 as its
+complement (dout1 rose and dout0 stayed low) because its deck never
+included the initial states of row 0's cells, so they started from their
+balance point. The deck now includes them. In the second, the write's
+energy window ended at its clock edge plus 10 ns, just past the end of a
+32 ns run, and the integral refused the window. The timing and column runs
+now go to 33 ns. In the third, ngspice stopped with "indexing a scalar" on
+the one-cycle expectations that scripts/gen_stimulus.py wrote for the
+macro read, because ``vector(1)`` is a scalar there. The model's two
+stimuli now come without expectations, and the bench checks the word read
+from the dout waveforms itself.
+
+Controller launch moves with the time step
+------------------------------------------
+
+The d_cosim controller's clk to launch, with the stimulus and launch load
+of the macro read, came out at 0.543 ns at ss with a 50 ps step cap and
+at 0.528 ns with the 100 ps cap of the macro decks, which is what the
+macro read itself gave (timed_model at ss into build/tm_c1, then the same
+deck rerun by hand with the macro's step). At tt and ff the two caps
+differed by about 12 ps too, in either direction. The d_cosim launch is
+therefore good to about 15 ps only, and a comparison of the launch pin
+with a controller stage figure should run at the macro decks' step.
