@@ -208,7 +208,7 @@ The planted fault periphery_timing_slip swaps sae and cycle_done in the
 port list of the timing block's instance in sram_periphery, which hangs
 the 16 sense amplifiers and output latches on the small cycle_done
 inverter. Under it the macro read took 2.165 ns at tt, 3.541 ns at ss,
-1.489 ns at ff, 2.794 ns at sf and 2.827 ns at fs while the model did
+1.489 ns at ff, 2.814 ns at sf and 2.849 ns at fs while the model did
 not move, and model_agreement failed at all five corners with 30.7 to
 35.1% (`signoff run -j 3 signoff/sram16x16.toml --only faults --out
 build/faults` on commit dd33d95).
