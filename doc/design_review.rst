@@ -59,8 +59,10 @@ of the revised plan added the rows after those.
      - Medium
      - The fault goes into the top-level hookup of the timing path, which
        no block run contains.
-     - Not built yet. The timed model and the fault are on the pending
-       list.
+     - The fault periphery_timing_slip (sae and cycle_done swapped at the
+       timing block's instance) under model_agreement, 30.7 to 35.1% at
+       the five corners against 0.02 to 0.20% without it (README, Timed
+       model).
    * - CI takes about 35 minutes with the fault reruns.
      - Medium
      - bitline_split has its own short deck, the cell fault moves to
@@ -155,7 +157,8 @@ of the revised plan added the rows after those.
      - Low
      - The timed model must add a data-column run for a read and a write
        at each corner, counted 16 times.
-     - Not built yet. The timed model is on the pending list.
+     - timed_model prints the model's read energy beside the macro read's.
+       They agree within 0.3% at every corner (README, Timed model).
    * - Leakage per bit is two to three times that of the kit's compiled
        SRAM at its own conditions, though the limit is met by far.
      - Low
