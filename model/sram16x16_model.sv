@@ -10,12 +10,13 @@
 // Corner figures. The timed_model bench writes a file of these defines for its
 // corner, and a build names it with -DSRAM16X16_CORNER=\"file\". Without
 // it the model takes the typical corner's figures below, from the timed_model
-// bench at tt on commit 8f7737e (signoff sim ... --corner tt --out build/tm_tt),
-// whose controller stage was the d_cosim controller's clk to launch.
+// bench at tt on commit a028803 (signoff sim ... --corner tt,ss,ff,sf,fs --out
+// build/tm_final), whose controller stage was the d_cosim controller's clk to
+// launch.
 `ifdef SRAM16X16_CORNER
 `include `SRAM16X16_CORNER
 `else
-`define SRAM16X16_CONTROLLER_NS            0.3808
+`define SRAM16X16_CONTROLLER_NS            0.3690
 `define SRAM16X16_LAUNCH_TO_WORDLINE_NS    0.4936
 `define SRAM16X16_WORDLINE_TO_SAE_NS       0.2908
 `define SRAM16X16_SAE_TO_DOUT_NS           0.2872
