@@ -188,6 +188,76 @@ f072893 gave the same 2924 failures.
 | controller_reset, unknown output bits | 0 | 0 | build/signoff/sram16x16.sim.controller_reset |
 | Fault address_load_ce_low, controller_bench failures | above 0 | 2924 | build/signoff/sram16x16/faults/address_load_ce_low |
 
+## Timed model
+
+`model/sram16x16_model.sv` stands in for the macro in the chip's own
+simulations. It holds the RTL controller, so the pins, the input
+registers and launch behave as in the macro, and from launch on it is a
+behavioural memory. A read puts the word on dout one access time after the
+clock edge, and the access is the sum of four stage delays measured at the
+same corner, each between two crossings of half the supply:
+
+| Parameter | From | To | Measured in |
+|---|---|---|---|
+| CONTROLLER_NS | clk pin | launch pin | the controller stage run |
+| LAUNCH_TO_WORDLINE_NS | launch | selected wordline | the timing run |
+| WORDLINE_TO_SAE_NS | selected wordline | sae | the timing run |
+| SAE_TO_DOUT_NS | sae | last dout bit of a read that turns it over | the column run |
+
+cycle_done rises LAUNCH_TO_READ_DONE_NS or LAUNCH_TO_WRITE_DONE_NS after
+launch, when a write is stored, and stays high for CLEAR_TO_DONE_LOW_NS.
+dout holds through writes, ce-low cycles and resets and is unknown until
+the first read. A write that a reset cuts short once its wordline is up
+leaves its word unknown. Each cycle adds READ_ENERGY_PJ or WRITE_ENERGY_PJ
+to the model's `energy_pj`. Without a parameter file the model takes the
+typical corner's figures, and a build names a corner's file with
+`-DSRAM16X16_CORNER="file"`.
+
+The timed_model bench (scripts/timed_model.py, decks in
+benches/timed_model/) makes these figures at each corner. The timing run
+holds replica_timing, the predecoder and all 17 row drivers under the
+d_cosim controller, with row 0 and the replica column cut from the drawn
+array's extraction and the 16 data columns as loads. It reads word 0 and
+then writes it. The column run holds columns 0 and 1 of the drawn array,
+each with its precharge, write driver, sense amplifier and output latch
+into 10 fF, and replays the timing run's pre_b, wden, sae, wordline and
+data waveforms. The read energy is the timing run's plus 16 times a
+column's, and the same for a write. No block run contains the top-level
+hookup of sram_periphery. The bench then writes the corner's parameter
+file, reads the model in Icarus with it, and reads word 0 on the whole
+macro with every dout bit starting opposite.
+
+The table comes from `signoff sim -j 3 signoff/sram16x16.toml timed_model
+--corner tt,ss,ff,sf,fs --out build/tm_final` on commit a028803. Its
+controller stage was the d_cosim controller's clk to launch, measured at
+the macro decks' time step, because the routed controller's stage run is
+not in this branch. Edges are in ps after the clock edge.
+
+| Corner | Model access | Macro access | Error | Model launch, wordline, sae | Macro launch, wordline, sae | Model read energy | Macro read energy | Model write energy |
+|---|---|---|---|---|---|---|---|---|
+| tt | 1.441 ns | 1.438 ns | 0.20% | 369, 863, 1153 | 369, 860, 1151 | 2.554 pJ | 2.549 pJ | 1.645 pJ |
+| ss | 2.283 ns | 2.283 ns | 0.02% | 528, 1327, 1793 | 528, 1328, 1793 | 1.969 pJ | 1.967 pJ | 1.151 pJ |
+| ff | 1.014 ns | 1.014 ns | 0.05% | 247, 597, 817 | 247, 597, 816 | 3.345 pJ | 3.346 pJ | 2.534 pJ |
+| sf | 1.936 ns | 1.937 ns | 0.04% | 529, 1187, 1571 | 529, 1188, 1572 | 2.011 pJ | 2.010 pJ | 1.279 pJ |
+| fs | 1.909 ns | 1.908 ns | 0.06% | 529, 1165, 1535 | 529, 1164, 1534 | 2.090 pJ | 2.087 pJ | 1.309 pJ |
+
+In the macro read, rwl rises about 30 ps (tt) to 40 ps (ss) ahead of the
+selected wordline, the replica's four cells take rbl to the detector's
+trip, and sae then rises over 141 ps (tt) to 200 ps (ss) from 10 to 90%
+into its 16 amplifiers and latches. The block runs reproduce that edge
+(140 and 200 ps). The falling dout bits come last, 52 ps after the rising
+ones at tt and 84 ps at ss, so they set SAE_TO_DOUT_NS. Each run took 2 to
+3 minutes on one core, about 60% of it in the macro read.
+
+The planted fault periphery_timing_slip swaps sae and cycle_done in the
+port list of the timing block's instance in sram_periphery, which hangs
+the 16 sense amplifiers and output latches on the small cycle_done
+inverter. Under it the macro read took 2.165 ns at tt, 3.541 ns at ss,
+1.489 ns at ff, 2.814 ns at sf and 2.849 ns at fs while the model did
+not move, and model_agreement failed at all five corners with 30.7 to
+35.1% (`signoff run -j 3 signoff/sram16x16.toml --only faults --out
+build/faults` on commit dd33d95).
+
 ## Getting started
 
 The project needs ngspice 45 with XSPICE and d_cosim, Verilator with
@@ -277,6 +347,7 @@ by `make controller-stage`. The stage is 474 ps at tt and 747 ps at ss,
 | layout/ | The array's drawing script (`make layout` writes build/layout/sram_array.gds) |
 | rtl/ | The controller and its d_cosim wrapper |
 | flow/ | The controller's flow script, its configuration and constraints |
+| model/ | The timed model, timed by the timed_model bench |
 | benches/ | ngspice decks, one a bench, with their includes, and the controller's Icarus benches with their runner |
 | benches/measure/ | Measurements the benches use (access, split, SNM, mean minus 4 sigma, offset search and more) |
 | benches/state/, benches/stimulus/ | Cell states and pin stimulus, generated by scripts/ |
