@@ -20,7 +20,7 @@ DECKS = ROOT / "benches" / "timed_model"
 
 # clk pin to launch pin of the routed controller, in kit standard cells
 CONTROLLER_STAGE_DECK = ROOT / "benches" / "controller_stage.sp"
-CONTROLLER_STAGE_FIGURE = "stage_ns"
+CONTROLLER_STAGE_FIGURE = "stage_ps"
 
 DEVICE_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
 SUPPLIES = ("vdd", "vss")
@@ -325,11 +325,17 @@ def run_deck(template, name, folder, header, netlist):
     return log
 
 
-def controller_stage(folder, header, netlist):
-    log = run_deck(CONTROLLER_STAGE_DECK, "controller_stage", folder, header, netlist)
-    stage = logged_figures(log).get(CONTROLLER_STAGE_FIGURE, math.nan)
-    if not 0 < stage < 5:
-        raise RunError(f"controller stage: {CONTROLLER_STAGE_FIGURE} = {stage}")
+def controller_stage(folder, header):
+    """The routed controller's stage in ns. Its deck runs in place, reading
+    the corner's header from SIGNOFF_HEADER and the kit's cells itself."""
+    log = folder / "controller_stage.log"
+    environment = dict(os.environ, SIGNOFF_HEADER=str(header))
+    with open(log, "w") as output:
+        status = subprocess.run(["ngspice", "-b", str(CONTROLLER_STAGE_DECK)], cwd=folder, env=environment,
+                                stdout=output, stderr=subprocess.STDOUT).returncode
+    stage = logged_figures(log).get(CONTROLLER_STAGE_FIGURE, math.nan) / 1000
+    if status != 0 or not 0 < stage < 5:
+        raise RunError(f"controller stage: ngspice exit {status}, {CONTROLLER_STAGE_FIGURE} = {stage * 1000}")
     return stage
 
 
@@ -508,7 +514,7 @@ def measure(folder, header, netlist, corner, vdd):
     write_macro_state(folder)
 
     # block runs
-    controller = controller_stage(folder, header, netlist)
+    controller = controller_stage(folder, header)
     run_deck(DECKS / "timing.sp", "timing", folder, header, netlist)
     timing = timing_figures(folder / "timing.txt", vdd)
     write_replay(folder / "timing.txt", folder, vdd)
