@@ -48,10 +48,12 @@ actrl
 * macro's load adds its RC on top, so both come off the stage.
 .param ctrl_slot1_delay = {ctrl_slot1_stage - ctrl_slot1_rise/0.6/2 - ctrl_output_resistance*ctrl_slot1_load}
 .param ctrl_slot2_delay = {ctrl_slot2_stage - ctrl_slot2_rise/0.6/2 - ctrl_output_resistance*ctrl_slot2_load}
+.param ctrl_slot3_delay = {ctrl_slot3_stage - ctrl_slot3_rise/0.6/2 - ctrl_output_resistance*ctrl_slot3_load}
 * 1 s where no slot has this temperature, which the check below stops at
 .model ctrl_cosim d_cosim(simulation={controller_library}
 + delay={abs(temper - ctrl_slot1_temp) < 0.5 ? ctrl_slot1_delay
-+ : abs(temper - ctrl_slot2_temp) < 0.5 ? ctrl_slot2_delay : 1})
++ : abs(temper - ctrl_slot2_temp) < 0.5 ? ctrl_slot2_delay
++ : abs(temper - ctrl_slot3_temp) < 0.5 ? ctrl_slot3_delay : 1})
 
 * Digital to pins
 actrl_outputs
@@ -67,8 +69,10 @@ actrl_outputs
 * The bridge ramps linearly from rail to rail, so the stage's 20 to 80 % edges
 * of launch are divided by 0.6.
 .model ctrl_output_bridge dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2}
-+ t_rise={abs(temper - ctrl_slot2_temp) < 0.5 ? ctrl_slot2_rise/0.6 : ctrl_slot1_rise/0.6}
-+ t_fall={abs(temper - ctrl_slot2_temp) < 0.5 ? ctrl_slot2_fall/0.6 : ctrl_slot1_fall/0.6})
++ t_rise={abs(temper - ctrl_slot2_temp) < 0.5 ? ctrl_slot2_rise/0.6
++ : abs(temper - ctrl_slot3_temp) < 0.5 ? ctrl_slot3_rise/0.6 : ctrl_slot1_rise/0.6}
++ t_fall={abs(temper - ctrl_slot2_temp) < 0.5 ? ctrl_slot2_fall/0.6
++ : abs(temper - ctrl_slot3_temp) < 0.5 ? ctrl_slot3_fall/0.6 : ctrl_slot1_fall/0.6})
 
 * Output resistors
 rctrl_launch ctrl_launch_drive launch {ctrl_output_resistance}
@@ -99,12 +103,13 @@ rctrl_din_l15 ctrl_din_l15_drive din_l15 {ctrl_output_resistance}
 * temperature, so we repeat it here on the run's .temp (27 C when none is given).
 .csparam ctrl_check_slot1 = {ctrl_slot1_temp}
 .csparam ctrl_check_slot2 = {ctrl_slot2_temp}
+.csparam ctrl_check_slot3 = {ctrl_slot3_temp}
 .control
 let ctrl_run_temp = 27
 if $?temp
   let ctrl_run_temp = $temp
 end
-if abs(ctrl_run_temp - ctrl_check_slot1) > 0.5 & abs(ctrl_run_temp - ctrl_check_slot2) > 0.5
+if abs(ctrl_run_temp - ctrl_check_slot1) > 0.5 & abs(ctrl_run_temp - ctrl_check_slot2) > 0.5 & abs(ctrl_run_temp - ctrl_check_slot3) > 0.5
   echo Error: no row of benches/controller_stage.inc fits this corner library and vdd at this temperature
   quit 1
 end

@@ -36,8 +36,13 @@ CONTROLLER_INCLUDE = "controller.inc"
 # Figures of one stage run
 FIGURES = ("stage_ps", "launch_rise_ps", "launch_fall_ps", "launch_load_ff")
 LOAD_SUBCKT = "macro_launch_load"
+# Points of the datasheet's runs and plots (scripts/datasheet_runs.py,
+# scripts/plot_supply.py): the supply sweep at tt and the standard-cell
+# library conditions
+DATASHEET_POINTS = [("tt", 1.0, 27), ("tt", 1.08, 27), ("tt", 1.32, 27),
+                    ("ss", 1.08, 125), ("tt", 1.2, 25), ("ff", 1.32, -40)]
 # The points of one process and supply that controller.inc tells apart by temperature
-SLOTS = 2
+SLOTS = 3
 
 
 def spice_name(name):
@@ -345,6 +350,7 @@ def points():
                 for temp in temps if isinstance(temps, list) else [temps]:
                     found.append((corner, vdd, temp))
     found += [(corner, float(vdd), float(temp)) for corner, vdd, temp in CROSSINGS]
+    found += [(corner, float(vdd), float(temp)) for corner, vdd, temp in DATASHEET_POINTS]
 
     unique = []
     for corner, vdd, temp in found:

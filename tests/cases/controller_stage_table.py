@@ -16,9 +16,13 @@ MISSING_ROW = "Error: no row of benches/controller_stage.inc fits"
 
 INPUTS = (["clk", "rst_n", "ce", "we", "cycle_done"] + [f"addr{bit}" for bit in range(4)]
           + [f"din{bit}" for bit in range(16)])
-# Output resistance of controller.inc by supply, and the bridge's ramp from a 20 to 80 % edge
-RESISTANCE = {1.08: 4.32e3, 1.2: 2.74e3, 1.32: 1.83e3, 0.9: 4.32e3}
+# The bridge's ramp from a 20 to 80 % edge
 RAMP = 1 / 0.6
+
+
+def resistance(vdd):
+    """controller.inc's output resistance, picked from vdd."""
+    return 4.32e3 if vdd < 1.14 else 1.83e3 if vdd > 1.26 else 2.74e3
 
 
 def processes():
@@ -93,7 +97,7 @@ def main():
     for corner, vdd, temp, stage, rise, fall, load in rows:
         status, log = run(work, corner_process[corner], vdd, temp, controller)
         delay, bridge_rise, bridge_fall = (figure(log, name) for name in ("pick_delay", "pick_rise", "pick_fall"))
-        expected = stage - rise * RAMP / 2 - RESISTANCE[vdd] * load
+        expected = stage - rise * RAMP / 2 - resistance(vdd) * load
         if (status != 0 or None in (delay, bridge_rise, bridge_fall) or abs(delay - expected) > 0.5e-12
                 or abs(bridge_rise - rise * RAMP) > 0.5e-12 or abs(bridge_fall - fall * RAMP) > 0.5e-12):
             misses.append((corner, vdd, temp, delay, expected))
