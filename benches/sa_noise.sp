@@ -13,15 +13,16 @@ vsae sae_drive 0 0
 rsae sae_drive sae 500
 
 * Bitlines near the precharge level, with a differential input for the gain.
-* The 10 Meg feeds hold the level without a source that is stiffer than the
-* floating bitline in a read, so the bitline's own kT/C is in the figure.
+* Each feed puts the bitline's own kT/C on it whatever its value, and 100k
+* keeps that noise above 10 MHz, clear of the slow loop that the latch's
+* leakage closes when hot.
 .param bitline_level = {vdd - 0.05}
 vcommon common 0 {bitline_level}
 vinput input 0 dc 0 ac 1
 ebl bl_drive common input 0 0.5
 eblb blb_drive common input 0 -0.5
-rbl bl_drive bl 10meg
-rblb blb_drive blb 10meg
+rbl bl_drive bl 100k
+rblb blb_drive blb 100k
 
 * Bitline load, as in the offset bench
 cbl bl 0 13f
@@ -39,10 +40,12 @@ csab sab 0 2f
 .control
 op
 
-* Low-frequency gain from the differential input to the sense nodes, carried
-* to the noise plot as a shell variable
-ac lin 1 1k 1k
-let noise_gain = abs(v(sa) - v(sab))
+* Gain from the bitline pair to the sense nodes at 100 MHz, carried to the
+* noise plot as a shell variable. At 1 kHz the latch's leakage paths already
+* close a slow positive loop when hot (gain 4.3 at ff), which no 10 ns cycle
+* sees.
+ac lin 1 100meg 100meg
+let noise_gain = abs(v(sa) - v(sab)) / abs(v(bl) - v(blb))
 let noise_gain_value = mean(noise_gain)
 set noise_gain_text = "$&noise_gain_value"
 
