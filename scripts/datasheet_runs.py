@@ -46,6 +46,7 @@ def main():
     parser.add_argument("-j", type=int, default=1, help="runs at once")
     jobs = parser.parse_args().j
 
+    checkout = commit()
     work = [(point, bench) for bench in FIGURES for point in POINTS]
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         results = list(pool.map(lambda item: run(*item), work))
@@ -56,7 +57,7 @@ def main():
         table[point[0]][f"{bench}_run"] = folder.relative_to(ROOT)
 
     names = [name for bench in FIGURES for name in FIGURES[bench]]
-    print(f"scripts/datasheet_runs.py at commit {commit()}, extracted array, no mismatch")
+    print(f"scripts/datasheet_runs.py at commit {checkout}, extracted array, no mismatch")
     print("| Point | Corner | vdd V | temp C | " + " | ".join(names) + " |")
     print("|---" * (4 + len(names)) + "|")
     missing = 0
