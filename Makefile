@@ -62,6 +62,11 @@ plots: $(CTRL_COSIM) layout
 	$(PLOT_PYTHON) scripts/plot_margins.py $(CORES)
 	$(PLOT_PYTHON) scripts/plot_supply.py $(CORES)
 
+# The datasheet's read cycle and leakage table, outside CI
+.PHONY: datasheet-runs
+datasheet-runs: $(CTRL_COSIM) layout
+	$(PLOT_PYTHON) scripts/datasheet_runs.py -j $(CORES)
+
 # Both configurations side by side. Each log ends with the verdict line. The
 # array's configuration is light and takes one core, the macro's the rest.
 CORES := $(shell nproc)

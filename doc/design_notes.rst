@@ -562,9 +562,18 @@ after the crossing, which is the whole excess. With the routed
 controller's clock input (sg13g2_buf_4 and 7.7 fF of wire) on the clock
 pin of that copy (build/launch_ss2), the bench took finer steps at the
 edge and launch crossed at 757.7 ps and 759.0 ps. Neither change is in
-the benches yet. A clock source that breaks its 100 ps edge into 10 ps PWL
-segments, or that clock input load in the macro benches, would hold the
-error near 10 ps.
+the benches at that point.
+
+The fix is a point at mid-rail on every edge of the benches' clock
+(scripts/gen_stimulus.py writes the clock as a PWL of three points an
+edge), which is a breakpoint, so the simulator lands on the crossing that
+the bridge samples. With it, read_cycle's launch crossed 474.0 ps after
+the edge at tt against a stage of 474.1 ps, and 745.5 ps at ss, -20 C
+against 747.3 ps (both reads of a copy of each run, commit b5f0706,
+build/launch_check_tt and build/launch_check_ss). The timed_model run at
+ss put the macro read's launch at 745.5 ps too (build/tm_check, commit
+7799abc).
+
 Timed model runs that voided themselves
 ---------------------------------------
 
@@ -591,4 +600,5 @@ macro read itself gave (timed_model at ss into build/tm_c1, then the same
 deck rerun by hand with the macro's step). At tt and ff the two caps
 differed by about 12 ps too, in either direction. The d_cosim launch is
 therefore good to about 15 ps only, and a comparison of the launch pin
-with a controller stage figure should run at the macro decks' step.
+with a controller stage figure should run at the macro decks' step. The
+mid-rail clock breakpoint above removed this dependence.

@@ -174,8 +174,8 @@ of the revised plan added the rows after those.
      - Low
      - None in this revision. The cell's device lengths are weighed against
        read current and SNM in a later one.
-     - standby_leakage in both configurations. The comparison in the
-       datasheet is not built yet (pending).
+     - standby_leakage in both configurations, and the comparison with
+       the kit's compiled SRAM in the datasheet.
    * - The planned cell fault (pull-up and access widths swapped) leaves
        write_margin met, because the long pull-up is weak either way.
      - Medium

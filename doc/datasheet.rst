@@ -1,0 +1,549 @@
+sram16x16 datasheet
+===================
+
+sram16x16 is a 16-word by 16-bit single-port 6T SRAM macro on IHP SG13G2,
+built from sg13_lv devices for a 1.08 to 1.32 V supply over -20 to 100 C
+and a 100 MHz clock. It has no column multiplexer, so every read senses all
+16 columns at once. The inputs are registered on the rising clock edge, a
+replica bitline times each read and write, and dout holds the last word
+read until the next read.
+
+Every figure below names the run that made it and what was simulated:
+the drawn array as extracted by Magic (capacitance only) under the
+schematic periphery ("extracted"), a schematic block ("schematic"), the
+timed model ("model"), or the stock OpenROAD flow ("flow"). The controller
+runs in ngspice through d_cosim, so the transistor runs draw no
+controller current. The runs are:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 60 32
+
+   * - Run
+     - Command
+     - Commit
+   * - R1
+     - ``scripts/datasheet_runs.py -j 5`` (read_cycle and standby_leakage,
+       no mismatch, at each point of the tables below)
+     - 7799abc
+   * - R2
+     - ``signoff sim signoff/sram16x16.toml controller_flow --corner tt``
+     - d09671b
+   * - R3
+     - ``signoff sim signoff/sram16x16.toml sa_noise --corner tt,ss,ff,sf,fs``
+     - 9e4298b
+   * - R4
+     - CI_RUN_COMMAND
+     - CI_COMMIT
+   * - R5
+     - ``make plots``
+     - PLOTS_COMMIT
+
+Block diagram
+-------------
+
+::
+
+   clk rst_n ce we addr[3:0] din[15:0]
+    |    |   |  |     |         |
+  +-v----v---v--v-----v---------v--+
+  | sram_ctrl: input registers,    |<-----------------------------+
+  | launch flop                    |                              |
+  +--+------+--------+---------+---+                              |
+   launch  we_l  addr_l[3:0] din_l[15:0]                     cycle_done
+     |      |        |           |                                |
+  +--v------v-+  +---v--------+  |                                |
+  | replica   |  | predecoder |  |                                |
+  | timing    |  +---+--------+  |                                |
+  +-+-+-+-+-+-+      | 8 lines   |                                |
+    | | | | +------------------------------------------------------+
+    | | | +-->| wl_driver x17 |==wl, rwl==>| 16 x 16 cells            |
+    | | | wlen+---------------+            | + replica column (rbl)   |
+    | | +-- pre_b -------------------------> precharge x17            |
+    | +---- wden ---------------------------> write_driver x16        |
+    +------ sae ----------------------------> sense_amp x16           |
+           ^ done (detector on rbl)          | dout_latch x16          |
+                                             +-----------+------------+
+                                                         v dout[15:0]
+
+The controller (rtl/sram_ctrl.sv) is synthesised and routed from
+sg13g2_stdcell. Everything from launch to dout is transistors. When launch
+rises, precharge turns off and the selected wordline and the replica
+wordline rise together. Four replica cells pull the replica bitline down
+about four times faster than a cell pulls a data bitline, and a detector
+on it raises done. In a read, done ends the wordline and fires the 16
+sense amplifiers, whose output latches drive dout. In a write, done
+delayed by an inverter chain ends the write pulse. cycle_done then clears
+launch, and precharge restores the bitlines for the next cycle.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 10 76
+
+   * - Pin
+     - Direction
+     - Description
+   * - clk
+     - in
+     - Clock, 100 MHz. A cycle starts on its rising edge
+   * - rst_n
+     - in
+     - Reset, active low. Ends any cycle at once and clears the registered
+       we, addr and din at the next rising edge. Hold it low across one
+       rising edge after power-up
+   * - ce
+     - in
+     - Chip enable, registered on the rising edge. Low means no operation
+   * - we
+     - in
+     - Write enable, registered on the rising edge
+   * - addr[3:0]
+     - in
+     - Word address, registered on the rising edge
+   * - din[15:0]
+     - in
+     - Write data, registered on the rising edge
+   * - dout[15:0]
+     - out
+     - Read data, valid one access time after the edge and held until the
+       next read, through writes and disabled cycles. Each bit drives 10 fF
+   * - vdd, vss
+     - supply
+     - 1.08 to 1.32 V
+
+Operation
+---------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 10 10 70
+
+   * - rst_n
+     - ce
+     - we
+     - Operation at the rising edge
+   * - 0
+     - x
+     - x
+     - Reset. No access, launch stays low, we_l, addr_l and din_l clear.
+       dout and the cells hold
+   * - 1
+     - 0
+     - x
+     - No operation. dout holds
+   * - 1
+     - 1
+     - 0
+     - Read of word addr. dout takes it within the access time
+   * - 1
+     - 1
+     - 1
+     - Write of din to word addr. dout holds
+
+After power-up the cells and dout are undefined until the first write and
+read. rst_n falling in the middle of a cycle ends it at once, so a write
+cut short that way leaves its word undefined.
+
+Timing diagram
+--------------
+
+::
+
+              |<-------------- 10 ns cycle --------------->|
+              ____________________                         ______
+   clk   ____/                    \_______________________/
+           ->|  |<- hold
+       setup |  |
+   ce, we ==X====X================================================
+   addr, din  valid
+              |<-- access -->|
+   dout  ====================X====================================
+          previous word        word read
+
+A read's access counts from the clock pin crossing half the supply to the
+last dout bit crossing half the supply. Inputs must be valid a setup time
+before the edge and stay a hold time after it. The macro finishes its own
+cycle, launch to cycle_done falling, well inside the 10 ns period.
+
+Timing
+------
+
+Access and the end of a read cycle, clock edge to the last dout bit and to
+cycle_done falling, in the extracted array with no mismatch (R1). The
+first six rows are the specification's corners and temperature ends, the
+last three the standard-cell library conditions, which are also the
+conditions of the kit's compiled SRAM datasheets.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 10 10 12 14 14 14
+
+   * - Condition
+     - Process
+     - Supply
+     - Temperature
+     - Access, rising dout
+     - Access, falling dout
+     - Read cycle end
+   * - Typical corner
+     - tt
+     - 1.2 V
+     - 27 C
+     - 1.469 ns
+     - 1.521 ns
+     - 2.67 ns
+   * - Slow corner, cold
+     - ss
+     - 1.08 V
+     - -20 C
+     - 2.366 ns
+     - 2.452 ns
+     - 4.05 ns
+   * - Slow corner, hot
+     - ss
+     - 1.08 V
+     - 100 C
+     - 2.360 ns
+     - 2.451 ns
+     - 4.21 ns
+   * - Fast corner
+     - ff
+     - 1.32 V
+     - 100 C
+     - 1.062 ns
+     - 1.100 ns
+     - 2.05 ns
+   * - Slow n, fast p
+     - sf
+     - 1.08 V
+     - -20 C
+     - 1.881 ns
+     - 1.947 ns
+     - 3.31 ns
+   * - Fast n, slow p
+     - fs
+     - 1.08 V
+     - 100 C
+     - 1.882 ns
+     - 1.948 ns
+     - 3.42 ns
+   * - Slow library
+     - ss
+     - 1.08 V
+     - 125 C
+     - 2.356 ns
+     - 2.447 ns
+     - 4.22 ns
+   * - Typical library
+     - tt
+     - 1.2 V
+     - 25 C
+     - 1.467 ns
+     - 1.520 ns
+     - 2.66 ns
+   * - Fast library
+     - ff
+     - 1.32 V
+     - -40 C
+     - 0.978 ns
+     - 1.011 ns
+     - 1.79 ns
+
+The specification's limit is 4.0 ns at the slow corner, 1.08 V, at both
+temperature ends. A write ends later than a read, because done is delayed
+by the write chain: in the timed model's block runs at ss (R4) cycle_done
+falls WRITE_END_SS ns after the edge. The cycle time is 10 ns, the
+specified clock. Shorter cycles were not simulated.
+
+Setup and hold times at the pins come from the routed controller's timing
+in the flow (R2), with its clock tree propagated, 5% early and late
+derates, the slow library (ss, 1.08 V, 125 C) and the fast library (ff,
+1.32 V, -40 C). A negative hold time means the input may change that long
+before the edge.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Input
+     - Setup, slow
+     - Hold, slow
+     - Setup, fast
+     - Hold, fast
+   * - ce
+     - 1.076 ns
+     - -0.151 ns
+     - 0.419 ns
+     - -0.056 ns
+   * - we
+     - 0.275 ns
+     - -0.060 ns
+     - 0.106 ns
+     - -0.025 ns
+   * - addr[3:0]
+     - 0.286 ns
+     - -0.052 ns
+     - 0.112 ns
+     - -0.022 ns
+   * - din[15:0]
+     - 0.285 ns
+     - -0.049 ns
+     - 0.110 ns
+     - -0.021 ns
+   * - rst_n
+     - 0.591 ns
+     - -0.021 ns
+     - 0.229 ns
+     - -0.005 ns
+
+The clk pin to launch stage of the routed controller (two clock-tree
+buffers, the launch flop and its output buffer, with the routed wire
+loads) runs in transistors from the kit's standard-cell netlists at every
+point of the tables above. It takes 474 ps at tt and 747 ps at ss, -20 C
+(benches/controller_stage.inc).
+
+Energy
+------
+
+Read energy is the charge drawn from vdd over one read cycle times the
+supply, in the extracted array with no mismatch (R1). It includes the
+leakage over the 10 ns cycle and the 10 fF loads of dout, and leaves out
+the controller, which runs in d_cosim. Write energy comes from the timed
+model's block runs (R4), a timing run and a data-column run counted 16
+times, at the specification's corners. The controller's power is the
+flow's estimate at 100 MHz with its default switching activity (R2).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Condition
+     - Read, extracted
+     - Read, model
+     - Write, model
+     - Controller, flow
+   * - tt, 1.2 V, 27 C
+     - 2.562 pJ
+     - ENERGY_TT_MODEL_READ
+     - ENERGY_TT_MODEL_WRITE
+     -
+   * - ss, 1.08 V, -20 C
+     - 1.966 pJ
+     - ENERGY_SS_MODEL_READ
+     - ENERGY_SS_MODEL_WRITE
+     -
+   * - ff, 1.32 V, 100 C
+     - 3.374 pJ
+     - ENERGY_FF_MODEL_READ
+     - ENERGY_FF_MODEL_WRITE
+     -
+   * - sf, 1.08 V, -20 C
+     - 2.015 pJ
+     - ENERGY_SF_MODEL_READ
+     - ENERGY_SF_MODEL_WRITE
+     -
+   * - fs, 1.08 V, 100 C
+     - 2.101 pJ
+     - ENERGY_FS_MODEL_READ
+     - ENERGY_FS_MODEL_WRITE
+     -
+   * - Slow library, ss, 1.08 V, 125 C
+     - 2.025 pJ
+     -
+     -
+     - 140 uW, 1.40 pJ a cycle
+   * - Typical library, tt, 1.2 V, 25 C
+     - 2.562 pJ
+     -
+     -
+     -
+   * - Fast library, ff, 1.32 V, -40 C
+     - 3.214 pJ
+     -
+     -
+     - 214 uW, 2.14 pJ a cycle
+
+The specification's limit is 4 pJ a read at tt, 1.2 V, 27 C. The
+controller's figure is of the same order as the macro's and is an
+estimate: the flow's default activity toggles every input, far more than
+a scratchpad's address and data do.
+
+Standby current
+---------------
+
+Current from vdd with the clock running and ce low is the leakage of the
+array and the periphery (R1). The array alone, with its wordlines low and
+bitlines precharged, is what the specification limits (5 uA at ff,
+1.32 V, 100 C).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Condition
+     - Array alone
+     - Whole macro, idle
+   * - tt, 1.2 V, 27 C
+     - 8.1 nA
+     - 22.6 nA
+   * - ss, 1.08 V, -20 C
+     - 0.41 nA
+     - 1.1 nA
+   * - ss, 1.08 V, 100 C
+     - 11.1 nA
+     - 35.7 nA
+   * - ff, 1.32 V, 100 C
+     - 741 nA
+     - 2,069 nA
+   * - sf, 1.08 V, -20 C
+     - 1.2 nA
+     - 5.4 nA
+   * - fs, 1.08 V, 100 C
+     - 235 nA
+     - 453 nA
+   * - Slow library, ss, 1.08 V, 125 C
+     - 34.3 nA
+     - 111 nA
+   * - Typical library, tt, 1.2 V, 25 C
+     - 7.6 nA
+     - 21.2 nA
+   * - Fast library, ff, 1.32 V, -40 C
+     - 16.9 nA
+     - 41.7 nA
+
+Margins under mismatch
+----------------------
+
+Each figure is the worst over the corners and mismatch samples that the
+specification names, from the CI run (R4). Mismatch uses the kit's
+mismatch models with fixed seeds.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 16 16 34
+
+   * - Figure
+     - Limit
+     - Result
+     - Worst case, source
+MARGIN_ROWS
+
+The distributions behind the read SNM and the write margin are plotted
+below (R5). The sense amplifier's input-referred noise is an estimate from
+.noise, because ngspice has no periodic noise analysis and its devices are
+silent in transient. We freeze the amplifier just before sae rises
+(isolation on, tail off) and integrate the differential noise on its
+sense nodes from 1 kHz to 100 GHz, referred to the bitline pair by the
+gain at 100 MHz (R3, schematic). It leaves out the latch devices' own
+noise while it regenerates.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 16 16 16 16 16
+
+   * - Corner
+     - tt
+     - ss
+     - ff
+     - sf
+     - fs
+   * - Input-referred noise, rms
+     - 0.63 mV
+     - 0.58 mV
+     - 0.71 mV
+     - 0.58 mV
+     - 0.71 mV
+
+Almost all of it is the kT/C of the floating bitlines, and it is about a
+tenth of the offset sigma and under 1% of the smallest split.
+
+Area
+----
+
+The drawn array, 16 by 16 bit cells and the replica column with its
+substrate and well ties, measures 2,272.9 um2 (layout/sram_array.py). The
+bit cell is 4.0 by 1.8 um. The periphery and the controller are not drawn
+yet, so the macro's area is not known. The controller's routed die in the
+flow is 111 by 111 um at 30% utilisation (R2), far larger than the cells
+it holds.
+
+.. image:: plots/sram_array_layout.png
+   :alt: The drawn array
+
+Limits of use
+-------------
+
+The macro is specified for 1.08 to 1.32 V and -20 to 100 C at a 100 MHz
+clock. At 0.9 V and tt, outside that range, the checkerboard and its
+inverse still read correctly on words 0, 5, 10 and 15 (the stretch row,
+R4), and a read takes LOW_VOLTAGE_ACCESS ns (R5).
+
+Comparison with the kit's compiled SRAM
+---------------------------------------
+
+The kit's smallest compiled macro is the single-port 256-word by 8-bit
+one (2,048 bits), whose datasheet is in the kit's SRAM library. It gives its figures at 1.08 V, 125 C and at 1.2 V,
+25 C, which are the slow and typical library conditions above. Per bit,
+our energy counts the 16 bits of a read and the kit's the 8 bits of its
+word, and our leakage is the whole macro's idle current times the supply.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Figure
+     - sram16x16, 1.08 V, 125 C
+     - Kit 256 x 8, 1.08 V, 125 C
+     - sram16x16, 1.2 V, 25 C
+     - Kit 256 x 8, 1.2 V, 25 C
+   * - Clock to dout
+     - 2.45 ns
+     - 5.03 ns
+     - 1.52 ns
+     - 3.00 ns
+   * - Energy a bit read
+     - 0.127 pJ
+     - 1.38 pJ
+     - 0.160 pJ
+     - 1.66 pJ
+   * - Leakage a bit
+     - 0.47 nW
+     - 0.080 nW
+     - 0.099 nW
+     - 0.012 nW
+   * - Area a bit
+     - 8.9 um2, array only
+     - 8.6 um2, whole macro
+     - 8.9 um2, array only
+     - 8.6 um2, whole macro
+
+The kit's figures are typed in from its datasheet (clock to data out 5.03
+and 3.00 ns, 11.06 and 13.29 pJ a cycle, 163.3 and 24.75 nW of leakage,
+17,546.88 um2). Ours leave out the controller's energy and area. The short
+wordlines and bitlines of a 16 by 16 array make our access and energy far
+smaller. Our leakage a bit is six to eight times the kit's. The array
+alone is two to three times the kit's whole macro a bit, as the design
+review found, because the cell's pull-down and access devices are at the
+minimum length of 0.13 um, and the periphery's wide drivers for only 256
+bits more than double it.
+
+Plots
+-----
+
+Made by ``make plots`` (R5), each from fresh runs under build/plots, with
+the script and run named in its footer.
+
+.. image:: plots/read_cycle_ss.png
+   :alt: Read at ss, 1.08 V, -20 C
+
+.. image:: plots/read_snm.png
+   :alt: Butterfly curves and the read SNM distribution
+
+.. image:: plots/write_margin.png
+   :alt: Write margin distribution
+
+.. image:: plots/supply_tt.png
+   :alt: Access and energy against supply at tt

@@ -294,7 +294,8 @@ The other targets are outside CI:
 | `make rules` | Measures LU.b and the wide-metal spacing rules on that GDS (layout/rules.py) |
 | `make compare` | read_cycle and bitline_split on the schematic and the extracted array, side by side |
 | `make crossings` | Each block's shortest bench at the supply and temperature crossings, table in the design notes (Crossings) |
-| `make plots` | doc/plots/sram_array_layout.png from the GDS |
+| `make plots` | The datasheet's plots in doc/plots, from fresh runs under build/plots |
+| `make datasheet-runs` | The datasheet's read cycle and leakage table at the corners and the library conditions |
 | `make generate` | The generated netlist, cell states and stimulus |
 | `make controller_bench` | The controller's bench in Icarus, log in build/controller_bench.log |
 | `make controller_reset` | The controller's reset test in Icarus, log in build/controller_reset.log |
