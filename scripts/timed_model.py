@@ -307,6 +307,14 @@ def spiceinit(folder):
     (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
+def log_problems(text):
+    """Lines of an ngspice log that void a run: errors, an initial state on a
+    node that does not exist, a stalled step. A singular matrix that gmin
+    stepping then gets past is not one of them."""
+    bad = re.compile(r"\berror\b|warning\s*:.*(\bic\b.*non-existent|\.ic\b)|timestep too small|aborted", re.I)
+    return [line for line in text.splitlines() if bad.search(line)]
+
+
 def run_deck(template, name, folder, header, netlist):
     """Fills in a deck's paths and runs it in ngspice. Any error voids the run."""
     text = Path(template).read_text()
@@ -318,8 +326,7 @@ def run_deck(template, name, folder, header, netlist):
     with open(log, "w") as output:
         status = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, stdout=output,
                                 stderr=subprocess.STDOUT).returncode
-    problems = [line for line in log.read_text(errors="replace").splitlines()
-                if re.search(r"\berror\b|warning: .*(\.ic|node)|timestep too small|aborted", line, re.I)]
+    problems = log_problems(log.read_text(errors="replace"))
     if status != 0 or problems:
         raise RunError(f"{name}: ngspice exit {status}" + (f", {problems[0].strip()}" if problems else ""))
     return log

@@ -239,3 +239,12 @@ levels = [[VDD if (0x5555 >> bit) & 1 else 0.0] * 2 for bit in range(16)]
 report("read_word", tm.read_word([0, 1e-9], levels, 0.5e-9, VDD) == 0x5555
        and tm.read_word([0, 1e-9], levels[::-1], 0.5e-9, VDD) == 0xAAAA
        and tm.read_word([0, 1e-9], levels[:3] + [[0.6, 0.6]] + levels[4:], 0.5e-9, VDD) is None)
+
+
+# Log lines that void a run, and one that does not
+ic_missing = "Warning : IC on non-existent node - xcells.xr0c0_q, ignored\n   Please check line .ic v(xcells.xr0c0_q)=0\n"
+singular = "Warning: singular matrix:  check node rbl\nNote: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n"
+report("log_problems_ic_missing", len(tm.log_problems(ic_missing)) >= 1)
+report("log_problems_error", len(tm.log_problems("Error: unknown subckt: xrow\n")) == 1)
+report("log_problems_timestep", len(tm.log_problems("doAnalyses: TRAN:  Timestep too small\n")) == 1)
+report("log_problems_singular_recovered", tm.log_problems(singular) == [])
