@@ -602,3 +602,16 @@ differed by about 12 ps too, in either direction. The d_cosim launch is
 therefore good to about 15 ps only, and a comparison of the launch pin
 with a controller stage figure should run at the macro decks' step. The
 mid-rail clock breakpoint above removed this dependence.
+
+timed_model voided at fs on a recovered operating point
+-------------------------------------------------------
+
+In the first CI run with the routed controller's stage (clean clone of
+commit 99f1e46), timed_model printed nan at fs. Its macro read had met a
+singular matrix at rbl in the operating point, which dynamic gmin
+stepping then got past, and the read itself was right (1.951 ns). The
+bench's log check took any warning that named a node as a failure, and
+the check meant for an initial state on a missing node never matched,
+because ngspice writes that warning as "Warning : IC on non-existent
+node". The check now looks for that text and no longer for a singular
+matrix, and tests/cases/timed_model_test.py holds both lines.
