@@ -14,7 +14,8 @@ def commit():
     """Short hash of the checkout, marked when it has changes."""
     head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
                           text=True, check=True).stdout.strip()
-    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
+    # The plots themselves change as make plots runs, so they do not count
+    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--", ".", ":!doc/plots"], cwd=ROOT,
                            capture_output=True, text=True, check=True).stdout.strip()
     return head + ("+changes" if dirty else "")
 
