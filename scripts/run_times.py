@@ -8,9 +8,9 @@ ROOT = Path(__file__).resolve().parent.parent
 CONFIGS = ["sram16x16", "sram_array"]
 
 
-def run_group(config, deck):
+def run_group(config, start):
     """Bench of one run's deck, and the fault it ran under, from the folder names."""
-    parts = deck.relative_to(ROOT / "build" / "signoff" / config).parts
+    parts = start.relative_to(ROOT / "build" / "signoff" / config).parts
     if "spec" not in parts:
         return None
     bench = parts[parts.index("spec") + 1]
@@ -26,13 +26,16 @@ def main():
         if not folder.is_dir():
             print(f"no sign-off folder for {config}")
             return 1
-        for deck in folder.rglob("run.sp"):
-            log = deck.with_name("run.log")
-            group = run_group(config, deck)
+        # A deck's run from its deck to its log, a command's from its command
+        # line to its log
+        starts = [(deck, deck.with_name("run.log")) for deck in folder.rglob("run.sp")]
+        starts += [(line, line.with_name("command.log")) for line in folder.rglob("command.log.cmd")]
+        for start, log in starts:
+            group = run_group(config, start)
             if group is None:
                 continue
             # A run without its log never finished, and shows as nan.
-            seconds = log.stat().st_mtime - deck.stat().st_mtime if log.exists() else float("nan")
+            seconds = log.stat().st_mtime - start.stat().st_mtime if log.exists() else float("nan")
             groups[(config, group)].append(seconds)
 
     if not groups:
