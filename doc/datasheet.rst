@@ -33,11 +33,11 @@ controller current. The runs are:
      - ``signoff sim signoff/sram16x16.toml sa_noise --corner tt,ss,ff,sf,fs``
      - 9e4298b
    * - R4
-     - CI_RUN_COMMAND
-     - CI_COMMIT
+     - ``.ci/run`` on a clean clone with an empty HOME (CI), which runs ``signoff run`` on both configurations
+     - c4fc419
    * - R5
      - ``make plots``
-     - PLOTS_COMMIT
+     - 02cc1e8, the supply plot rerun at 4c7ebda
 
 Block diagram
 -------------
@@ -255,7 +255,7 @@ conditions of the kit's compiled SRAM datasheets.
 The specification's limit is 4.0 ns at the slow corner, 1.08 V, at both
 temperature ends. A write ends later than a read, because done is delayed
 by the write chain: in the timed model's block runs at ss (R4) cycle_done
-falls WRITE_END_SS ns after the edge. The cycle time is 10 ns, the
+falls 4.76 ns after the edge. The cycle time is 10 ns, the
 specified clock. Shorter cycles were not simulated.
 
 Setup and hold times at the pins come from the routed controller's timing
@@ -327,28 +327,28 @@ flow's estimate at 100 MHz with its default switching activity (R2).
      - Controller, flow
    * - tt, 1.2 V, 27 C
      - 2.562 pJ
-     - ENERGY_TT_MODEL_READ
-     - ENERGY_TT_MODEL_WRITE
+     - 2.553 pJ
+     - 1.654 pJ
      -
    * - ss, 1.08 V, -20 C
      - 1.966 pJ
-     - ENERGY_SS_MODEL_READ
-     - ENERGY_SS_MODEL_WRITE
+     - 1.970 pJ
+     - 1.152 pJ
      -
    * - ff, 1.32 V, 100 C
      - 3.374 pJ
-     - ENERGY_FF_MODEL_READ
-     - ENERGY_FF_MODEL_WRITE
+     - 3.344 pJ
+     - 2.565 pJ
      -
    * - sf, 1.08 V, -20 C
      - 2.015 pJ
-     - ENERGY_SF_MODEL_READ
-     - ENERGY_SF_MODEL_WRITE
+     - 2.011 pJ
+     - 1.283 pJ
      -
    * - fs, 1.08 V, 100 C
      - 2.101 pJ
-     - ENERGY_FS_MODEL_READ
-     - ENERGY_FS_MODEL_WRITE
+     - 2.090 pJ
+     - 1.312 pJ
      -
    * - Slow library, ss, 1.08 V, 125 C
      - 2.025 pJ
@@ -368,14 +368,16 @@ flow's estimate at 100 MHz with its default switching activity (R2).
 
 The specification's limit is 4 pJ a read at tt, 1.2 V, 27 C. The
 controller's figure is of the same order as the macro's and is an
-estimate: the flow's default activity toggles every input, far more than
-a scratchpad's address and data do.
+estimate: it takes OpenSTA's default switching activity on the inputs,
+not a scratchpad's workload, and its clock tree runs every cycle whether
+ce is high or not.
 
 Standby current
 ---------------
 
-Current from vdd with the clock running and ce low is the leakage of the
-array and the periphery (R1). The array alone, with its wordlines low and
+The whole macro's idle current is the current from vdd over 1 ns between
+clock edges before the first access, once rst_n is released (read_cycle,
+R1). It is the leakage of the array and the periphery. The array alone, with its wordlines low and
 bitlines precharged, is what the specification limits (5 uA at ff,
 1.32 V, 100 C).
 
@@ -429,7 +431,26 @@ mismatch models with fixed seeds.
      - Limit
      - Result
      - Worst case, source
-MARGIN_ROWS
+   * - Read SNM, mean minus 4 sigma, 1.08 V
+     - at least 50 mV
+     - 114.6 mV
+     - ff, 100 C, sample 4 of 4, schematic cell
+   * - Write margin, mean minus 4 sigma
+     - at least 100 mV
+     - 215.2 mV
+     - ss, 1.08 V, -20 C, sample 4 of 4, schematic cell
+   * - Write pulse less the mean plus 4 sigma flip time (own row)
+     - at least 0 ps
+     - 1137 ps
+     - sf, 1.08 V, -20 C, sample 2 of 4, extracted
+   * - Bitline split at sae, worst sample
+     - at least 80 mV
+     - 337.4 mV
+     - sf, 1.08 V, -20 C, sample 8 of 8, extracted
+   * - Sense amplifier offset sigma, untrimmed
+     - at most 12 mV
+     - 5.35 mV
+     - ff, 20 samples, schematic amplifier
 
 The distributions behind the read SNM and the write margin are plotted
 below (R5). The sense amplifier's input-referred noise is an estimate from
@@ -479,7 +500,55 @@ Limits of use
 The macro is specified for 1.08 to 1.32 V and -20 to 100 C at a 100 MHz
 clock. At 0.9 V and tt, outside that range, the checkerboard and its
 inverse still read correctly on words 0, 5, 10 and 15 (the stretch row,
-R4), and a read takes LOW_VOLTAGE_ACCESS ns (R5).
+R4), and a read takes 3.17 ns (R5).
+
+Timed model
+-----------
+
+model/sram16x16_model.sv stands in for the macro in a chip's simulations.
+It holds the RTL controller and, from launch on, a behavioural memory whose
+read access is the sum of four stage delays measured in block runs at the
+same corner: the controller stage, launch to wordline, wordline to sae and
+sae to dout. Without a parameter file it takes the typical corner's
+figures. The timed_model bench writes each corner's file
+(sram16x16_corner.svh in its run folder), which a build names with
+``-DSRAM16X16_CORNER="file"``. Its access against one read of the whole
+macro on transistors, from the CI run (R4):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Corner
+     - Model
+     - Transistors, extracted
+     - Error
+     - Limit
+   * - tt
+     - 1.528 ns
+     - 1.529 ns
+     - 0.04%
+     - 10%
+   * - ss
+     - 2.473 ns
+     - 2.472 ns
+     - 0.04%
+     - 10%
+   * - ff
+     - 1.100 ns
+     - 1.101 ns
+     - 0.11%
+     - 10%
+   * - sf
+     - 1.964 ns
+     - 1.961 ns
+     - 0.17%
+     - 10%
+   * - fs
+     - 1.953 ns
+     - 1.951 ns
+     - 0.08%
+     - 10%
 
 Comparison with the kit's compiled SRAM
 ---------------------------------------

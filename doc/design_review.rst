@@ -151,9 +151,10 @@ of the revised plan added the rows after those.
        scripts/controller_stage.py, and tests/cases/controller_launch_tt.sp
        and controller_launch_ss.sp (launch within 3 ps of the stage).
        tests/cases/controller_stage_table.py checks each row's pick and the
-       stop at a point without one. In read_cycle at ss the launch still
-       crosses 10 to 28 ps late, from the bench's time step at the clock
-       edge (design notes).
+       stop at a point without one. A point at mid-rail on each clock edge
+       of the macro benches puts launch within 2 ps of the stage in
+       read_cycle at tt and ss (design notes), and model_agreement holds
+       the model to the macro read at every corner.
    * - Drawing the array would strip the estimated wire loads from every
        schematic run, so a comparison would count all wiring as extraction
        error.

@@ -52,17 +52,20 @@ when the cycle is done. Everything from the launch to dout is transistors.
 
 ## Results
 
+The macro's datasheet, for a chip integrator, is [doc/datasheet.rst](doc/datasheet.rst).
+
 All figures below come from one CI run: `.ci/run` on a clean clone of
-commit 1ade958 with an empty HOME, started 2026-12-25 14:42 UTC. The
+commit c4fc419 with an empty HOME, started 2026-12-25 19:07 UTC. The
 macro benches simulate the drawn array as extracted by Magic
 (capacitance only) under the schematic periphery, with the controller in
 d_cosim. The cell, sense-amplifier and offset benches simulate those
 blocks' schematics, which carry no wiring beyond the kit's junctions. The
-timed model does not exist yet, so no figure comes from a model.
+model row compares the timed model with one transistor read at each
+corner, and the controller rows come from Icarus and the stock flow.
 
 | Row | Limit | Result | Worst corner | Source |
 |---|---|---|---|---|
-| Read access, clock edge to valid data | at most 4.0 ns | 2.28 ns | ss, 1.08 V, -20 C | extracted array |
+| Read access, clock edge to valid data | at most 4.0 ns | 2.45 ns | ss, 1.08 V, -20 C | extracted array |
 | Read SNM, mean minus 4 sigma | at least 50 mV | 114.6 mV | ff, 1.08 V, 100 C, sample 4 | schematic cell |
 | Write margin, mean minus 4 sigma | at least 100 mV | 215.2 mV | ss, 1.08 V, -20 C, sample 4 | schematic cell |
 | Bitline split at sae, worst sample | at least 80 mV | 337.4 mV | sf, 1.08 V, -20 C, sample 8 | extracted array |
@@ -72,52 +75,61 @@ timed model does not exist yet, so no figure comes from a model.
 | All 16 words, checkerboard and inverse | 512 bits | 512 | tt | extracted array |
 | Words 0, 5, 10 and 15 at every corner | 128 bits | 128 | all five corners | extracted array |
 | Stretch: words 0, 5, 10 and 15 at 0.9 V | 128 bits | 128 | tt, 0.9 V | extracted array |
+| Timed model against transistors, read access | at most 10% | 0.17% | sf | model and extracted array |
+| Controller bench, failures | 0 | 0 | | RTL and model in Icarus |
+| Controller reset, unknown output bits | 0 | 0 | | RTL in Icarus |
+| Controller routing violations | 0 | 0 | | stock flow |
+| Controller slack, slow library, 5% derate | at least 0 ns | 0.163 ns | setup | stock flow |
+| Controller slack, fast library, 5% derate | at least 0 ns | 0.195 ns | hold | stock flow |
 | Write pulse less mean plus 4 sigma flip time (own row) | at least 0 ps | 1137 ps | sf, 1.08 V, -20 C, sample 2 | extracted array |
-| Rise and fall access apart (own row) | at most 15% | 3.97% | ss, 1.08 V, 100 C | extracted array |
-| Timed model agreement and controller flow | | not built | | pending |
+| Rise and fall access apart (own row) | at most 15% | 3.71% | ss, 1.08 V, 100 C | extracted array |
 
-The same run gave read access of 2.27 ns at ss, 100 C and 1.42 ns at tt,
-and the highest voltage on an unselected wordline was 32 mV in
-macro_function at tt and 42 mV in macro_corners at ff. The drawn array
-passed drc, lvs and pex, and both planted faults were caught: the cell's
-pull-down and access widths swapped took the read SNM to -12.2 mV at ff,
-100 C, and rbl without its via failed lvs. The tests printed 130 passed,
-0 failed. The verdicts were `SIGNOFF OPEN` for sram16x16, with every open
-item in `signoff/pending`, and `SIGNOFF PASS` for sram_array.
+The same run gave read access of 2.45 ns at ss, 100 C. All four planted
+faults were caught: the cell's pull-down and access widths swapped took
+the read SNM to -12.2 mV at ff, 100 C; rbl without its via failed lvs;
+the address register loading while ce is low gave 2924 failures in
+controller_bench; and sae and cycle_done swapped at the timing block's
+instance in sram_periphery moved the transistor access by 30 to 34%
+while the model stayed put, so model_agreement failed at every corner.
+The tests printed 187 passed, 0 failed. The verdicts were
+`SIGNOFF PASS` for both configurations. signoff/pending holds no row.
 
 ### Run time
 
 Wall time of each bench's runs in that CI run, seven macro runs at a time
-on 8 cores beside one for the array, from each run's deck to its last
-output (printed by scripts/run_times.py at the end of CI):
+on 8 cores beside one for the array, from each run's deck or command to
+its log (printed by scripts/run_times.py at the end of CI):
 
 | Configuration | Bench | Runs | Mean a run | Longest run |
 |---|---|---|---|---|
-| sram16x16 | macro_function | 1 | 1612 s | 1612 s |
-| sram16x16 | macro_corners | 6 | 520 s | 569 s |
-| sram16x16 | read_cycle | 3 | 130 s | 147 s |
-| sram16x16 | write_pulse | 8 | 182 s | 210 s |
-| sram16x16 | bitline_split | 40 | 31 s | 38 s |
-| sram16x16 | read_snm | 40 | 9 s | 12 s |
-| sram16x16 | read_snm, fault rerun | 40 | 8 s | 10 s |
-| sram16x16 | write_margin | 4 | 21 s | 26 s |
-| sram16x16 | sa_offset | 100 | 2 s | 4 s |
-| sram16x16 | standby_leakage | 1 | 62 s | 62 s |
-| sram_array | standby_leakage | 1 | 32 s | 32 s |
+| sram16x16 | macro_function | 1 | 1738 s | 1738 s |
+| sram16x16 | macro_corners | 6 | 544 s | 603 s |
+| sram16x16 | write_pulse | 8 | 185 s | 223 s |
+| sram16x16 | timed_model | 5 | 182 s | 214 s |
+| sram16x16 | timed_model, fault rerun | 5 | 158 s | 178 s |
+| sram16x16 | read_cycle | 3 | 158 s | 161 s |
+| sram16x16 | controller_flow | 1 | 118 s | 118 s |
+| sram16x16 | standby_leakage | 1 | 58 s | 58 s |
+| sram16x16 | bitline_split | 40 | 34 s | 42 s |
+| sram16x16 | write_margin | 4 | 23 s | 30 s |
+| sram16x16 | read_snm | 40 | 12 s | 18 s |
+| sram16x16 | read_snm, fault rerun | 40 | 9 s | 13 s |
+| sram16x16 | sa_offset | 100 | 3 s | 4 s |
+| sram16x16 | controller_bench, controller_reset, and the bench's fault rerun | 1 each | 1 s or less | 1 s |
+| sram_array | standby_leakage | 1 | 43 s | 43 s |
 
-The simulation runs add up to 149 minutes. The array's drc took 69 s,
-lvs and pex 21 s each. `make check` took 35.4 minutes, and the whole CI
-run 35 minutes by its own clock, with 152 CPU minutes in all. The
-largest process peaked at 407 MB resident (GNU time over `make check`,
+The simulation runs add up to 190 minutes. `make check` took
+45.4 minutes, and the whole CI run 45 minutes by its own clock. The
+largest process peaked at 591 MB resident (GNU time over `make check`,
 which reports the largest single descendant).
 
-The run missed the 30-minute aim by 5 minutes because of macro_function,
-which is one run of 64 cycles on a single core. With the extracted array
-it took 27 minutes, against 20 on the schematic in the previous CI run,
-and every other run had finished well before it. On 2 cores the
-simulation runs alone would take about 75 minutes of wall time, which
-is inside the 120 minutes allowed, but that has not been run here. The
-job counts follow `nproc`.
+The run missed the 30-minute aim. macro_function, one run of 64 cycles
+on a single core, takes about 28 minutes on the extracted array, and
+signoff reruns the faults' rows only after every row has run, which adds
+the periphery fault's five timed_model runs (about 3 minutes each, side
+by side) and the read SNM reruns. On 2 cores the simulation runs alone
+would take about 90 minutes of wall time, but that has not been run here.
+The job counts follow `nproc`.
 
 ### Schematic against extracted array
 
@@ -173,20 +185,11 @@ between edges with known pins, and then counts the controller's output
 bits (launch, we_l, addr_l, din_l) seen unknown or floating at any
 change and every 100 ps over the next 40 cycles.
 
-The two rows were run by `signoff sim signoff/sram16x16.toml BENCH
---corner tt` at commit f072893, with the model's default figures
-(1.44 ns access). That run of controller_bench checked 1,490 reads,
-1,826 writes, 771 ce-low cycles and 83 resets inside a write. The fault
-row comes from `signoff run -j 1 signoff/sram16x16.toml --only faults`
-at commit 065c147, which was stopped after the fault runs and before its
-clean rerun of every row. The patch applied by hand to a copy at commit
-f072893 gave the same 2924 failures.
-
-| Row | Limit | Result | Run folder |
-|---|---|---|---|
-| controller_bench, failures | 0 | 0 | build/signoff/sram16x16.sim.controller_bench |
-| controller_reset, unknown output bits | 0 | 0 | build/signoff/sram16x16.sim.controller_reset |
-| Fault address_load_ce_low, controller_bench failures | above 0 | 2924 | build/signoff/sram16x16/faults/address_load_ce_low |
+In the CI run above, controller_bench checked 1,490 reads, 1,826 writes, 771 ce-low cycles
+and 83 resets inside a write over 4,133 clock edges, with the
+model's default (typical) figures, and found no failure. controller_reset
+found no unknown output bit in 4,258 samples. Under the planted
+fault address_load_ce_low the bench counted 2924 failures.
 
 ## Timed model
 
@@ -227,36 +230,32 @@ hookup of sram_periphery. The bench then writes the corner's parameter
 file, reads the model in Icarus with it, and reads word 0 on the whole
 macro with every dout bit starting opposite.
 
-The table comes from `signoff sim -j 3 signoff/sram16x16.toml timed_model
---corner tt,ss,ff,sf,fs --out build/tm_final` on commit a028803. Its
-controller stage was the d_cosim controller's clk to launch, measured at
-the macro decks' time step, because the routed controller's stage run is
-not in this branch. Edges are in ps after the clock edge.
+The table comes from the CI run above (build/signoff/sram16x16/spec/timed_model).
+Edges are in ns after the clock edge.
 
 | Corner | Model access | Macro access | Error | Model launch, wordline, sae | Macro launch, wordline, sae | Model read energy | Macro read energy | Model write energy |
 |---|---|---|---|---|---|---|---|---|
-| tt | 1.441 ns | 1.438 ns | 0.20% | 369, 863, 1153 | 369, 860, 1151 | 2.554 pJ | 2.549 pJ | 1.645 pJ |
-| ss | 2.283 ns | 2.283 ns | 0.02% | 528, 1327, 1793 | 528, 1328, 1793 | 1.969 pJ | 1.967 pJ | 1.151 pJ |
-| ff | 1.014 ns | 1.014 ns | 0.05% | 247, 597, 817 | 247, 597, 816 | 3.345 pJ | 3.346 pJ | 2.534 pJ |
-| sf | 1.936 ns | 1.937 ns | 0.04% | 529, 1187, 1571 | 529, 1188, 1572 | 2.011 pJ | 2.010 pJ | 1.279 pJ |
-| fs | 1.909 ns | 1.908 ns | 0.06% | 529, 1165, 1535 | 529, 1164, 1534 | 2.090 pJ | 2.087 pJ | 1.309 pJ |
+| tt | 1.528 ns | 1.529 ns | 0.04% | 0.474, 0.950, 1.241 | 0.474, 0.950, 1.241 | 2.553 pJ | 2.550 pJ | 1.654 pJ |
+| ss | 2.473 ns | 2.472 ns | 0.04% | 0.747, 1.516, 1.982 | 0.745, 1.515, 1.981 | 1.970 pJ | 1.966 pJ | 1.152 pJ |
+| ff | 1.100 ns | 1.101 ns | 0.11% | 0.341, 0.684, 0.903 | 0.342, 0.684, 0.904 | 3.344 pJ | 3.347 pJ | 2.565 pJ |
+| sf | 1.964 ns | 1.961 ns | 0.17% | 0.590, 1.214, 1.598 | 0.587, 1.211, 1.595 | 2.011 pJ | 2.008 pJ | 1.283 pJ |
+| fs | 1.953 ns | 1.951 ns | 0.08% | 0.598, 1.210, 1.579 | 0.596, 1.207, 1.577 | 2.090 pJ | 2.086 pJ | 1.312 pJ |
 
 In the macro read, rwl rises about 30 ps (tt) to 40 ps (ss) ahead of the
 selected wordline, the replica's four cells take rbl to the detector's
 trip, and sae then rises over 141 ps (tt) to 200 ps (ss) from 10 to 90%
 into its 16 amplifiers and latches. The block runs reproduce that edge
 (140 and 200 ps). The falling dout bits come last, 52 ps after the rising
-ones at tt and 84 ps at ss, so they set SAE_TO_DOUT_NS. Each run took 2 to
-3 minutes on one core, about 60% of it in the macro read.
+ones at tt and 84 ps at ss, so they set SAE_TO_DOUT_NS. These edges were
+read from the waveforms of a timed_model run at commit a028803, before the
+routed controller's stage replaced its stand-in, which moves launch and
+nothing after it.
 
 The planted fault periphery_timing_slip swaps sae and cycle_done in the
 port list of the timing block's instance in sram_periphery, which hangs
 the 16 sense amplifiers and output latches on the small cycle_done
-inverter. Under it the macro read took 2.165 ns at tt, 3.541 ns at ss,
-1.489 ns at ff, 2.814 ns at sf and 2.849 ns at fs while the model did
-not move, and model_agreement failed at all five corners with 30.7 to
-35.1% (`signoff run -j 3 signoff/sram16x16.toml --only faults --out
-build/faults` on commit dd33d95).
+inverter. In the CI run the macro read then took 2.260 ns at tt, 3.736 ns at ss, 1.573 ns at ff, 2.843 ns at sf and 2.896 ns at fs while
+the model did not move, and model_agreement failed at all five corners.
 
 ## Getting started
 
@@ -276,7 +275,8 @@ figures:
 It takes about 25 minutes (run on commit 3919a5d, with five other runs on
 the machine) and prints nothing until the end. ngspice's log,
 build/signoff/sram16x16.sim.macro_function/spec/macro_function/tt/run.log,
-gets one line from the controller at each of the run's 64 clock edges, so
+gets one line from the controller at each of the run's 65 clock edges (the
+reset edge and 64 cycles), so
 `tail -f` on it shows how far the run has got.
 
 This builds everything, draws the array, runs the rule script on it and
@@ -332,13 +332,18 @@ may fall up to 7 ns after the edge, and every output must settle within
 
 It routed with no violation. These come from `signoff sim
 signoff/sram16x16.toml controller_flow --corner tt` at commit d09671b,
-which also prints each input's setup and hold time at the pins.
+which also prints each input's setup and hold time at the pins (in the
+datasheet), and the CI run above gave the same slacks.
 
 In the macro benches the controller runs in d_cosim, and its delay comes
 from the routed clk pin to launch pin path in transistors
 (benches/controller_stage.sp), run at every point where a macro bench runs
 by `make controller-stage`. The stage is 474 ps at tt and 747 ps at ss,
--20 C (benches/controller_stage.inc).
+-20 C (benches/controller_stage.inc). The d_cosim delay is the stage less
+the output bridge's half ramp and the launch net's RC, and the clock's
+edges carry a point at mid-rail, so launch crosses mid-rail within 2 ps of
+the stage in read_cycle at tt and ss (tests/cases/controller_launch_tt.sp
+and controller_launch_ss.sp hold it within 10 ps).
 
 ## Layout of the project
 
