@@ -92,7 +92,8 @@ controller_bench; and sae and cycle_done swapped at the timing block's
 instance in sram_periphery moved the transistor access by 30 to 34%
 while the model stayed put, so model_agreement failed at every corner.
 The tests printed 187 passed, 0 failed. The verdicts were
-`SIGNOFF PASS` for both configurations. signoff/pending holds no row.
+`SIGNOFF PASS` for both configurations. signoff/pending then still
+listed the datasheet, which is written since, and it now holds no row.
 
 ### Run time
 
