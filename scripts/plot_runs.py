@@ -4,6 +4,8 @@ import shutil
 import subprocess
 from pathlib import Path
 
+from timed_model import RunError, read_waveforms
+
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "signoff/sram16x16.toml"
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
@@ -57,21 +59,12 @@ def rerun(run, saves=(), lines=(), name="plot"):
 
 
 def read_table(path):
-    """Columns of a wrdata file written with wr_singlescale and wr_vecnames, by name."""
-    lines = path.read_text().split("\n")
-    names = lines[0].split()
-    columns = {name: [] for name in names}
-    for line in lines[1:]:
-        fields = line.split()
-        if not fields:
-            continue
-        if len(fields) != len(names):
-            raise SystemExit(f"{path}: a row of {len(fields)} fields under {len(names)} names")
-        for name, field in zip(names, fields):
-            columns[name].append(float(field))
-    if not columns or not columns[names[0]]:
-        raise SystemExit(f"{path}: no data")
-    return columns
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames, by
+    name, through the timed_model bench's reader."""
+    try:
+        return read_waveforms(path, [])
+    except RunError as problem:
+        raise SystemExit(str(problem)) from None
 
 
 def logged_values(log, tag):
