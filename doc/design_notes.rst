@@ -615,3 +615,17 @@ the check meant for an initial state on a missing node never matched,
 because ngspice writes that warning as "Warning : IC on non-existent
 node". The check now looks for that text and no longer for a singular
 matrix, and tests/cases/timed_model_test.py holds both lines.
+
+Sense amplifier noise estimate read wrong twice
+-----------------------------------------------
+
+The first sa_noise deck took ngspice's onoise_total, which came out near
+158 V^2 for a spectrum that stays under 1 uV/rtHz, nearly all of it put
+on the isolation devices. The deck now integrates the output spectrum
+itself (0.62 mV at tt). Its gain was then taken at 1 kHz through 10 Meg
+feeds, which gave 4.3 at ff and 2.5 at fs, because the latch's leakage
+closes a slow positive loop when hot, and referred 2.5 mV to the input at
+ff. The gain is now taken from the bitline pair at 100 MHz and the feeds
+are 100k, which keeps the bitlines' kT/C above that loop. The estimate is
+0.58 to 0.71 mV at the five corners (signoff sim sa_noise, commit
+9e4298b), close to the kT/C of the bitline and sense node.
