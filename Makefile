@@ -92,7 +92,7 @@ controller-stage: flow
 	$(PYTHON) scripts/controller_stage.py netlist
 	$(PYTHON) scripts/controller_stage.py table -j $(CORES)
 
-# Our own measurement of LU.b and the wide-metal spacing rules on the array
+# Our own measurement of LU.a, LU.b and the wide-metal spacing rules on the array
 .PHONY: rules
 
 rules: layout

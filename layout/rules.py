@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Measures LU.b and the wide-metal spacing rules of the SG13G2 Layout Rules on a GDS top cell."""
+"""Measures LU.a, LU.b and the wide-metal spacing rules of the SG13G2 Layout Rules on a GDS top cell."""
 import math
 import os
 import sys
@@ -15,7 +15,7 @@ NWELL = (31, 0)
 PWELL = (46, 0)
 PWELL_BLOCK = (46, 21)
 
-# LU.b, section 7.2.2 (Additional Rules for Substrate and NWell Ties)
+# LU.a and LU.b, section 7.2.2 (Additional Rules for Substrate and NWell Ties)
 TIE_REACH_UM = 20.0
 DISK_SIDES = 512
 
@@ -98,19 +98,43 @@ def beyond(areas, ties, radius):
     return areas - ties.minkowski_sum(disk(radius))
 
 
-def check_lu_b(layout, top):
-    dbu = layout.dbu
+def reach(areas, ties):
+    """Smallest disk radius (dbu) about the ties that covers every point of
+    areas, by bisection to 1 dbu. The disk is inscribed in the circle, so the
+    figure never reads low."""
+    extent = (areas + ties).bbox()
+    low = 0
+    high = math.ceil(math.hypot(extent.width(), extent.height()) / math.cos(math.pi / DISK_SIDES)) + 2
+    if beyond(areas, ties, low).is_empty():
+        return low
+    while high - low > 1:
+        middle = (low + high) // 2
+        if beyond(areas, ties, middle).is_empty():
+            high = middle
+        else:
+            low = middle
+    return high
+
+
+def derived_layers(layout, top):
+    """Activ, the wells and the implants as the kit derives them, section 4.2
+    (Special Layer Configuration)."""
     layers = {layer: flat_region(layout, top, layer)
               for layer in (ACTIV, NSD, NSD_BLOCK, PSD, NWELL, PWELL, PWELL_BLOCK)}
     if layers[ACTIV].is_empty():
-        raise InputError(f"no Activ {ACTIV[0]}/{ACTIV[1]} in {top.name}, LU.b cannot run")
-
-    # Derived layers, section 4.2 (Special Layer Configuration)
+        raise InputError(f"no Activ {ACTIV[0]}/{ACTIV[1]} in {top.name}, LU.a and LU.b cannot run")
     everywhere = db.Region(top.bbox().enlarged(1000, 1000))
-    pwell = (everywhere - (layers[NWELL] + layers[PWELL_BLOCK])) + layers[PWELL]
+    nwell = layers[NWELL].merged()
+    pwell = (everywhere - (nwell + layers[PWELL_BLOCK])) + layers[PWELL]
     nsd = (everywhere - (layers[PSD] + layers[NSD_BLOCK])) + layers[NSD]
-    n_plus = (layers[ACTIV] & nsd & pwell).merged()
-    ties = (layers[ACTIV] & layers[PSD]).merged().inside(pwell)
+    return layers[ACTIV], layers[PSD], nsd, nwell, pwell
+
+
+def check_lu_b(layout, top):
+    dbu = layout.dbu
+    activ, psd, nsd, _, pwell = derived_layers(layout, top)
+    n_plus = (activ & nsd & pwell).merged()
+    ties = (activ & psd).merged().inside(pwell)
 
     if n_plus.is_empty():
         return ["lu_b: no N+ Activ outside an N-well, nothing to check",
@@ -119,23 +143,48 @@ def check_lu_b(layout, top):
         return [f"lu_b: {n_plus.count()} N+ areas outside an N-well and no substrate tie",
                 f"lu_b_violations = {n_plus.count()}"], False
 
-    # Smallest disk radius that covers every N+ point, by bisection to 1 dbu.
-    # The disk is inscribed in the circle, so the figure never reads low.
-    extent = (n_plus + ties).bbox()
-    low = 0
-    high = math.ceil(math.hypot(extent.width(), extent.height()) / math.cos(math.pi / DISK_SIDES)) + 2
-    if beyond(n_plus, ties, low).is_empty():
-        high = low
-    while high - low > 1:
-        middle = (low + high) // 2
-        if beyond(n_plus, ties, middle).is_empty():
-            high = middle
-        else:
-            low = middle
-
-    reach = round(TIE_REACH_UM / dbu)
-    violations = n_plus.interacting(beyond(n_plus, ties, reach)).count()
+    high = reach(n_plus, ties)
+    limit = round(TIE_REACH_UM / dbu)
+    violations = n_plus.interacting(beyond(n_plus, ties, limit)).count()
     return [f"lu_b_max_um = {high * dbu:.3f}", f"lu_b_violations = {violations}"], violations == 0
+
+
+def check_lu_a(layout, top):
+    """P+ Activ in an N-well against the N-well ties of that same well, since
+    a tie in another well does not hold this one."""
+    dbu = layout.dbu
+    activ, psd, nsd, nwell, _ = derived_layers(layout, top)
+    p_plus = (activ & psd & nwell).merged()
+    ties = (activ & nsd & nwell).merged()
+
+    if p_plus.is_empty():
+        return ["lu_a: no P+ Activ inside an N-well, nothing to check",
+                "lu_a_violations = 0"], True
+
+    lines = []
+    worst = 0
+    untied = 0
+    violations = 0
+    limit = round(TIE_REACH_UM / dbu)
+    for well in nwell.each():
+        region = db.Region(well)
+        areas = p_plus & region
+        if areas.is_empty():
+            continue
+        well_ties = ties & region
+        if well_ties.is_empty():
+            box = well.bbox()
+            lines.append(f"lu_a: N-well at ({box.left * dbu:.3f}, {box.bottom * dbu:.3f}) "
+                         f"holds {areas.count()} P+ areas and no N-well tie")
+            untied += 1
+            violations += areas.count()
+            continue
+        worst = max(worst, reach(areas, well_ties))
+        violations += areas.interacting(beyond(areas, well_ties, limit)).count()
+    if not untied:
+        lines.append(f"lu_a_max_um = {worst * dbu:.3f}")
+    lines.append(f"lu_a_violations = {violations}")
+    return lines, violations == 0
 
 
 def check_metal(layout, top, name, layer, rules):
@@ -192,7 +241,10 @@ def main(arguments):
         # TopMetal2 may be absent and then have nothing to check.
         if flat_region(layout, top, METALS[0][1]).is_empty():
             raise InputError(f"no Metal1 8/0 in {top.name}, the metal rules cannot run")
-        lines, passed = check_lu_b(layout, top)
+        lines, passed = check_lu_a(layout, top)
+        lu_b_lines, lu_b_passed = check_lu_b(layout, top)
+        lines += lu_b_lines
+        passed = passed and lu_b_passed
         for name, layer, rules in METALS:
             metal_lines, metal_passed = check_metal(layout, top, name, layer, rules)
             lines += metal_lines

@@ -35,6 +35,15 @@ def n_plus(x1, y1, x2, y2):
     return [(ACTIV, (x1, y1, x2, y2))]
 
 
+# Inside an N-well, N+ Activ is a well tie and Activ in pSD is P+
+well_tie = n_plus
+p_plus = tie
+
+
+def nwell(x1, y1, x2, y2):
+    return [(NWELL, (x1, y1, x2, y2))]
+
+
 def write_gds(path, shapes, child_shapes=(), child_offset=(0, 0), top="top"):
     layout = db.Layout()
     layout.dbu = 0.001
@@ -160,6 +169,55 @@ def lu_b_cases(folder):
          {"lu_b_violations": 0}, ("lu_b_max_um",), "nothing to check")
 
 
+def lu_a_cases(folder):
+    def lu_a(name, shapes, status, figures, absent=(), text=None, **options):
+        case(folder, name, shapes + TIE_AWAY + METAL1_AWAY, status, figures, absent, text,
+             tolerance=0.003, **options)
+
+    # far end along an axis, and far corner on a diagonal (3-4-5)
+    lu_a("lu_a_axis_19", nwell(-2, -1, 21, 2) + well_tie(-1, 0, 0, 1) + p_plus(0.5, 0, 19, 1), PASS,
+         {"lu_a_max_um": 19.0, "lu_a_violations": 0})
+    lu_a("lu_a_axis_21", nwell(-2, -1, 23, 2) + well_tie(-1, 0, 0, 1) + p_plus(0.5, 0, 21, 1), FAIL,
+         {"lu_a_max_um": 21.0, "lu_a_violations": 1})
+    lu_a("lu_a_corner_19", nwell(-2, -2, 13, 17) + well_tie(-1, -1, 0, 0) + p_plus(10, 14, 11.4, 15.2),
+         PASS, {"lu_a_max_um": 19.0, "lu_a_violations": 0})
+    lu_a("lu_a_corner_21", nwell(-2, -2, 14, 18) + well_tie(-1, -1, 0, 0) + p_plus(12, 16, 12.6, 16.8),
+         FAIL, {"lu_a_max_um": 21.0, "lu_a_violations": 1})
+
+    # the worst of two wells, in both orders
+    near = nwell(-2, -1, 14, 2) + well_tie(-1, 0, 0, 1) + p_plus(0.5, 0, 12, 1)
+    far = nwell(98, -1, 121, 2) + well_tie(99, 0, 100, 1) + p_plus(100.5, 0, 119, 1)
+    lu_a("lu_a_worst_far_right", near + far, PASS, {"lu_a_max_um": 19.0})
+    near = nwell(98, -1, 114, 2) + well_tie(99, 0, 100, 1) + p_plus(100.5, 0, 112, 1)
+    far = nwell(-2, -1, 21, 2) + well_tie(-1, 0, 0, 1) + p_plus(0.5, 0, 19, 1)
+    lu_a("lu_a_worst_far_left", near + far, PASS, {"lu_a_max_um": 19.0})
+
+    # a tie holds only its own well: P+ 3 um from the next well's tie fails
+    lu_a("lu_a_tie_in_other_well",
+         nwell(-2, -1, 5, 2) + p_plus(0, 0, 4, 1) + nwell(6, -1, 12, 2) + well_tie(7, 0, 8, 1)
+         + p_plus(8.5, 0, 11, 1), FAIL, {"lu_a_violations": 1}, ("lu_a_max_um",), "no N-well tie")
+
+    # N+ outside the well is no well tie, and P+ outside it (a substrate
+    # tie) needs none
+    lu_a("lu_a_outer_n_plus_no_tie",
+         nwell(-2, -1, 21, 2) + well_tie(-1, 0, 0, 1) + p_plus(0.5, 0, 19, 1) + n_plus(22, 0, 23, 1)
+         + tie(23.5, 0, 24.5, 1),
+         PASS, {"lu_a_max_um": 19.0, "lu_a_violations": 0})
+    lu_a("lu_a_substrate_tie_exempt",
+         nwell(-2, -1, 21, 2) + well_tie(-1, 0, 0, 1) + p_plus(0.5, 0, 19, 1) + p_plus(60, 0, 61, 1),
+         PASS, {"lu_a_max_um": 19.0, "lu_a_violations": 0})
+
+    # shapes in an instance count, at their placed position
+    lu_a("lu_a_flattened", nwell(-2, -1, 21, 2) + p_plus(0.5, 0, 19, 1), PASS, {"lu_a_max_um": 19.0},
+         child_shapes=well_tie(-11, 0, -10, 1), child_offset=(10, 0))
+
+    # no N-well tie layer at all, and no N-well at all
+    lu_a("lu_a_no_well_tie", nwell(-2, -1, 21, 2) + p_plus(0.5, 0, 19, 1), FAIL,
+         {"lu_a_violations": 1}, ("lu_a_max_um",), "no N-well tie")
+    lu_a("lu_a_no_nwell", p_plus(0.5, 0, 19, 1), PASS, {"lu_a_violations": 0}, ("lu_a_max_um",),
+         "nothing to check")
+
+
 def pair(layer, wide_width, space, neighbour_width, run, length=None):
     """A wide line and a neighbour above it, facing over run um."""
     length = length or run
@@ -281,6 +339,7 @@ def input_cases(folder):
 def main():
     with tempfile.TemporaryDirectory(prefix="rules_test.") as name:
         folder = Path(name)
+        lu_a_cases(folder)
         lu_b_cases(folder)
         metal_cases(folder)
         input_cases(folder)

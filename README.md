@@ -292,7 +292,7 @@ The other targets are outside CI:
 | Target | Does |
 |---|---|
 | `make layout` | Draws the array into build/layout/sram_array.gds |
-| `make rules` | Measures LU.b and the wide-metal spacing rules on that GDS (layout/rules.py) |
+| `make rules` | Measures LU.a, LU.b and the wide-metal spacing rules on that GDS (layout/rules.py) |
 | `make compare` | read_cycle and bitline_split on the schematic and the extracted array, side by side |
 | `make crossings` | Each block's shortest bench at the supply and temperature crossings, table in the design notes (Crossings) |
 | `make plots` | The datasheet's plots in doc/plots, from fresh runs under build/plots |
