@@ -23,13 +23,9 @@ xpw1 web we_l vdd vdd sg13_lv_pmos w=0.60u l=0.13u
 xnw2 wei web vss vss sg13_lv_nmos w=0.30u l=0.13u
 xpw2 wei web vdd vdd sg13_lv_pmos w=0.60u l=0.13u
 
-* Detector. A plain inverter trips near 0.55 vdd, so rbl swings about 0.5 V
-* before done rises. rbl carries its own column, so the trip tracks the
-* cell current and the bitline load. 1 and 2 um keep done sharp into the
-* sense NAND, the stop gate and the write delay, about 9 um of gate, for
-* about 4 fF on rbl.
-xndet done rbl vss vss sg13_lv_nmos w=1.00u l=0.13u
-xpdet done rbl vdd vdd sg13_lv_pmos w=2.00u l=0.13u
+* Detector. rbl carries its own column, so the trip tracks the cell current
+* and the bitline load.
+xdetector rbl done vdd vss rbl_detector
 
 * Sense enable, done and not write, in the two stages that the polarity
 * allows. Only the rising edge is timed, so the widths sit in the NAND's
