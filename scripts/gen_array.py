@@ -11,6 +11,10 @@ BITS = 16
 # to 500 mV, set by the two gates from the detector to sae rather than by k.
 REPLICA_ON = 4
 
+# Rails of each data column's two dummy devices on rwl (true side, complement
+# side). layout/sram_array.py draws the same.
+DUMMY_RAILS = [("vss", "vdd")] * BITS
+
 # Cell pitch of the drawn cell (layout/sram_array.py) and wire capacitance
 # from the kit's Metal2 and Metal3 area and fringe figures plus neighbour
 # coupling, for the schematic's wire estimate
@@ -54,6 +58,10 @@ def array_netlist():
     for r in range(WORDS):
         gate = "rwl" if r < REPLICA_ON else "vss"
         lines.append(f"xrep{r} rbl vdd {gate} vdd vss sram_replica_cell\n")
+
+    lines.append("* dummy row on rwl, no contact to the bitlines\n")
+    for c, (left, right) in enumerate(DUMMY_RAILS):
+        lines.append(f"xdum{c} rwl {left} {right} vss sram_dummy_cell\n")
 
     lines.append(".ends sram_array\n")
     return "".join(lines)
