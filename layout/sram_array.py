@@ -14,8 +14,9 @@ from sram_bitcell import CENTRE, HEIGHT, NMOS_X, WIDTH, WORDLINE_Y, Drawing  # n
 
 OUTPUT = ROOT / "build" / "layout" / "sram_array.gds"
 
-# Margins from the cell boundary, each at least half the space rule of the
-# layers it meets, and the heights of the rows at the edges
+# Space from the outer columns to the cell boundary and the heights of the
+# tie rows below the dummy row and above row 15. Every shape keeps at least
+# half its layer's space rule from the boundary.
 MARGIN_X = 0.39
 TIE_ROW = 0.59
 TOP_ROW = 1.21
@@ -33,7 +34,8 @@ ROW0_Y = DUMMY_Y + cells.DUMMY_HEIGHT
 TOP_Y = ROW0_Y + WORDS * HEIGHT + GAP
 HEIGHT_ALL = TOP_Y + TOP_ROW
 
-# The data wordlines cross the replica column below its own wordline piece
+# The data wordlines cross the replica column in Metal3 clear of its cells'
+# landings and jog up to the cells' wordline height before column 0
 PASS_Y = 0.225
 JOG_X = 3.00
 
@@ -57,12 +59,13 @@ def local_y(row, y):
     return row_y(row) + (HEIGHT - y if mirrored(row) else y)
 
 
-def place_rows(d, bitcell, replica_cell):
+def place_rows(d, bitcell, replica_cells):
     for row in range(WORDS):
         trans = db.Trans.M0 if mirrored(row) else db.Trans.R0
         y = row_y(row) + (HEIGHT if mirrored(row) else 0)
-        for column in range(COLUMNS):
-            d.place(replica_cell if column == 0 else bitcell, trans, column_x(column), y)
+        d.place(replica_cells[row < REPLICA_ON], trans, column_x(0), y)
+        for column in range(1, COLUMNS):
+            d.place(bitcell, trans, column_x(column), y)
 
 
 def draw_wells(d):
@@ -93,7 +96,7 @@ def tie_strip(d, x0, x1, y):
 
 
 def draw_bottom(d, dummy_cells, dummy_end):
-    """Dummy row with rwl, the substrate tie row and the bottom straps."""
+    """Dummy row with rwl, and the substrate tie row with the vss strap."""
     d.place(dummy_end, db.Trans.R0, column_x(0), DUMMY_Y)
     for bit in range(BITS):
         d.place(dummy_cells[DUMMY_RAILS[bit]], db.Trans.R0, column_x(bit + 1), DUMMY_Y)
@@ -102,28 +105,28 @@ def draw_bottom(d, dummy_cells, dummy_end):
     rwl_y = DUMMY_Y + cells.DUMMY_WORDLINE_Y
     d.box("metal3", 0, rwl_y - 0.10, column_x(COLUMNS), rwl_y + 0.10)
     track = column_x(0) + cells.REPLICA_TRACK_X
-    d.via(2, track, rwl_y)
-    d.box("metal2", track - 0.10, rwl_y - 0.145, track + 0.10, local_y(REPLICA_ON - 1, WORDLINE_Y) + 0.145)
+    d.via(3, track, rwl_y)
+    d.box("metal4", track - 0.10, rwl_y - 0.145, track + 0.10,
+          max(local_y(row, cells.PIECE_Y) for row in range(REPLICA_ON)) + 0.10)
 
-    # substrate ties with the vss strap over them, vdd strap above in Metal3
+    # substrate ties with the vss strap over them. vdd has its strap at the
+    # top only: one here in Metal3 added about 3 fF to rwl.
     tie_y = DUMMY_Y - 0.255
     tie_strip(d, 0.185, WIDTH_ALL - 0.185, tie_y)
     d.box("metal1", 0, tie_y - 0.15, WIDTH_ALL, tie_y + 0.15)
-    d.box("metal3", 0, tie_y - 0.15, WIDTH_ALL, tie_y + 0.15)
     for column in range(COLUMNS):
         x = column_x(column)
         d.box("metal2", x - 0.10, tie_y - 0.145, x + 0.10, DUMMY_Y)
         d.via(1, x, tie_y)
-        d.box("metal2", x + CENTRE - 0.10, tie_y - 0.145, x + CENTRE + 0.10, DUMMY_Y)
-        d.via(2, x + CENTRE, tie_y)
     x = column_x(COLUMNS)
     d.box("metal2", x - 0.10, tie_y - 0.145, x + 0.10, DUMMY_Y)
     d.via(1, x, tie_y)
 
-    # the replica column's complement line stays at vdd
+    # the replica column's complement line stays at vdd, through its N-well tie's wire
     x = column_x(0) + WIDTH - NMOS_X
-    d.box("metal2", x - 0.10, tie_y - 0.145, x + 0.10, DUMMY_Y)
-    d.via(2, x, tie_y)
+    y = DUMMY_Y + cells.TIE_Y
+    d.box("metal1", column_x(0) + WIDTH - 1.43, y - 0.105, x + 0.145, y + 0.105)
+    d.via(1, x, y)
 
 
 def draw_top(d):
@@ -159,8 +162,8 @@ def draw_top(d):
 
     # the replica column's off cells hold their wordline pieces at vss
     track = column_x(0) + cells.REPLICA_TRACK_X
-    d.box("metal2", track - 0.10, local_y(REPLICA_ON, WORDLINE_Y) - 0.145, track + 0.10, vss_y + 0.145)
-    d.via(2, track, vss_y)
+    d.box("metal4", track - 0.10, local_y(REPLICA_ON, WORDLINE_Y) - 0.145, track + 0.10, vss_y + 0.145)
+    d.via(3, track, vss_y)
 
     d.box("metal3", 0, vdd_y - 0.145, WIDTH_ALL, vdd_y + 0.145)
     d.box("metal3", 0, vss_y - 0.15, WIDTH_ALL, vss_y + 0.15)
@@ -180,7 +183,7 @@ def draw_sides(d):
 
 
 def draw_wordlines(d):
-    """Each data wordline crosses the replica column to column 0, with its pin."""
+    """Each data wordline crosses the replica column to column 0."""
     x = column_x(0)
     for row in range(WORDS):
         low, high = sorted((local_y(row, PASS_Y), local_y(row, WORDLINE_Y)))
@@ -191,7 +194,7 @@ def draw_wordlines(d):
 
 def bitline_pin(d, name, x):
     d.box("metal2", x - 0.10, 0, x + 0.10, DUMMY_Y)
-    d.pin("metal2", name, x - 0.10, 0, x + 0.10, 0.40)
+    d.pin("metal2", name, x - 0.10, 0, x + 0.10, 0.35)
 
 
 def draw_pins(d):
@@ -209,21 +212,22 @@ def draw_pins(d):
 
     tie_y = DUMMY_Y - 0.255
     d.pin("metal1", "vss", 0, tie_y - 0.15, 0.50, tie_y + 0.15)
-    d.pin("metal3", "vdd", 0, tie_y - 0.15, 0.50, tie_y + 0.15)
+    y = TOP_Y + 0.45
+    d.pin("metal3", "vdd", 0, y - 0.145, 0.50, y + 0.145)
 
 
 def draw_array(layout):
     half = cells.draw_halfcell(layout)
     bitcell = cells.draw_bitcell(layout, half)
-    replica_cell = cells.draw_replica_cell(layout, half)
-    halves = {rail: cells.draw_dummy_half(layout, rail) for rail in ("vss", "vdd")}
+    replica_cells = {on: cells.draw_replica_cell(layout, half, on) for on in (True, False)}
+    halves = {rail: cells.draw_dummy_half(layout, rail) for rail in sorted(set(sum(DUMMY_RAILS, ())))}
     dummy_end = cells.draw_dummy_end(layout)
     dummy_cells = {rails: cells.draw_dummy_cell(layout, dummy_end, halves, rails)
                    for rails in sorted(set(DUMMY_RAILS))}
 
     top = layout.create_cell("sram_array")
     d = Drawing(layout, top)
-    place_rows(d, bitcell, replica_cell)
+    place_rows(d, bitcell, replica_cells)
     draw_wells(d)
     draw_gap(d)
     draw_bottom(d, dummy_cells, dummy_end)

@@ -40,13 +40,15 @@ JUMPER_VIA_Y = 1.02
 NWELL_LEFT = 0.93
 PSD_LEFT = 1.06
 
-# Free Metal2 track between the jumper and vdd, used by the replica column
+# Free track between the jumper and vdd, where the replica column's rwl and
+# vss lines run in Metal4, and the height of the replica cell's wordline piece
 REPLICA_TRACK_X = 1.335
+PIECE_Y = 0.70
 
 LAYERS = {
     "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "psd": (14, 0), "nwell": (31, 0),
     "metal1": (8, 0), "via1": (19, 0), "metal2": (10, 0), "via2": (29, 0),
-    "metal3": (30, 0), "boundary": (189, 0),
+    "metal3": (30, 0), "via3": (49, 0), "metal4": (50, 0), "boundary": (189, 0),
 }
 PIN_LAYERS = {"metal1": 8, "metal2": 10, "metal3": 30}
 
@@ -168,9 +170,13 @@ def draw_bitcell(layout, half):
     return cell
 
 
-def draw_replica_cell(layout, half):
-    """Bit cell with the complement node on vdd and its own wordline piece."""
-    cell = layout.create_cell("sram_replica_cell")
+def draw_replica_cell(layout, half, on):
+    """Bit cell with the complement node on vdd and its own wordline piece.
+    A cell on rwl has its piece in Metal4 on short Metal3 landings, clear of
+    the data wordline crossing below it (0.9 fF less on rwl). A cell held
+    off keeps a plain Metal3 piece, because twelve landings beside bl0 made
+    it 0.6% heavier than blb0."""
+    cell = layout.create_cell("sram_replica_cell" if on else "sram_replica_cell_off")
     place_halves(cell, half)
     d = Drawing(layout, cell)
 
@@ -178,40 +184,51 @@ def draw_replica_cell(layout, half):
     d.box("metal1", CENTRE - 0.105, GATE_Y - 0.085, WIDTH - PMOS_X + 0.08, GATE_Y + 0.205)
     d.via(1, CENTRE, GATE_Y + 0.06)
 
-    # wordline piece, cut at both column edges, and its via to the
-    # replica column's rwl or vss line
-    d.box("metal3", JUMPER_X - 0.145, WORDLINE_Y - 0.10, WIDTH - JUMPER_X + 0.145, WORDLINE_Y + 0.10)
-    d.via(2, REPLICA_TRACK_X, WORDLINE_Y)
+    # wordline piece, cut at both column edges
+    if on:
+        for x in (JUMPER_X, WIDTH - JUMPER_X):
+            d.box("metal3", x - 0.145, WORDLINE_Y - 0.10, x + 0.145, WORDLINE_Y + 0.40)
+            d.via(3, x, PIECE_Y)
+        d.box("metal4", JUMPER_X - 0.145, PIECE_Y - 0.10, WIDTH - JUMPER_X + 0.145, PIECE_Y + 0.10)
+    else:
+        d.box("metal3", JUMPER_X - 0.145, WORDLINE_Y - 0.10, WIDTH - JUMPER_X + 0.145, WORDLINE_Y + 0.10)
+        d.via(3, REPLICA_TRACK_X, WORDLINE_Y)
     return cell
 
 
 # Dummy row, below row 0. Its top edge meets row 0's vss and vdd edge, so
-# its devices keep clear of row 0's contacts there.
+# its devices keep clear of row 0's contacts there. rwl runs over the dummy
+# gates, and the column's N-well tie sits above them.
 DUMMY_HEIGHT = 1.43
 DUMMY_GATE_Y = 0.54
 DUMMY_CONTACTS_Y = (0.255, 0.825)
-DUMMY_WORDLINE_Y = DUMMY_GATE_Y + (JUMPER_VIA_Y - WORDLINE_Y)
+DUMMY_WORDLINE_Y = DUMMY_GATE_Y
 TIE_Y = 0.92
+
+# Dummy devices at the Activ minimum width. At the access width, with every
+# device on vdd, rwl came out 5 to 7% above the data wordlines (design
+# notes, Drawn array).
+DUMMY_WIDTH = 0.15
 
 
 def draw_dummy_half(layout, rail):
-    """One dummy access device on rwl, its source and drain on one rail."""
+    """One dummy device on rwl, its source and drain on one rail."""
     cell = layout.create_cell(f"sram_dummy_{rail}")
     d = Drawing(layout, cell)
 
     # device, with no contact to the bitline above it
     bottom, top = DUMMY_CONTACTS_Y
-    d.box("activ", ACCESS_LEFT, bottom, NMOS_RIGHT, top)
+    d.box("activ", NMOS_RIGHT - DUMMY_WIDTH, bottom, NMOS_RIGHT, top)
     for y in DUMMY_CONTACTS_Y:
         contact_square(d, NMOS_X, y)
-    d.box("poly", ACCESS_LEFT - 0.18, DUMMY_GATE_Y - 0.065, ACCESS_CONT_X - 0.15, DUMMY_GATE_Y + 0.065)
+    d.box("poly", NMOS_RIGHT - DUMMY_WIDTH - 0.18, DUMMY_GATE_Y - 0.065, ACCESS_CONT_X - 0.15, DUMMY_GATE_Y + 0.065)
     d.square("poly", ACCESS_CONT_X, DUMMY_GATE_Y, 0.30)
     d.cont(ACCESS_CONT_X, DUMMY_GATE_Y)
 
-    # gate up to rwl, the same jumper as a cell's
+    # gate stacked up to rwl, no jumper
     d.box("metal1", 0.755, DUMMY_GATE_Y - 0.15, 1.065, DUMMY_GATE_Y + 0.15)
     d.via(1, JUMPER_X, DUMMY_GATE_Y)
-    d.box("metal2", JUMPER_X - 0.10, DUMMY_GATE_Y - 0.20, JUMPER_X + 0.10, DUMMY_WORDLINE_Y + 0.145)
+    d.box("metal2", 0.78, DUMMY_GATE_Y - 0.145, 1.28, DUMMY_GATE_Y + 0.145)
     d.via(2, JUMPER_X, DUMMY_WORDLINE_Y)
 
     # source and drain joined, then to the rail
@@ -221,7 +238,7 @@ def draw_dummy_half(layout, rail):
         d.box("metal1", -0.105, DUMMY_GATE_Y - 0.08, NMOS_X, DUMMY_GATE_Y + 0.08)
         d.via(1, 0, DUMMY_GATE_Y)
     else:
-        # over the gate contact to the well tie's wire
+        # above the gate contact, to the well tie's wire
         d.box("metal1", NMOS_X - 0.08, 0.87, 1.50, 1.03)
     return cell
 
