@@ -629,3 +629,113 @@ ff. The gain is now taken from the bitline pair at 100 MHz and the feeds
 are 100k, which keeps the bitlines' kT/C above that loop. The estimate is
 0.58 to 0.71 mV at the five corners (signoff sim sa_noise, commit
 9e4298b), close to the kT/C of the bitline and sense node.
+
+Drawn array
+-----------
+
+The bit cell is 3.52 by 1.27 um (4.47 um2), the same point-symmetric thin
+cell as before with the substrate tie taken out. Each half stacks its vss
+contact, pull-down, node contact, access device and bitline contact in one
+0.50 um strip, with the pull-up in the N-well towards the centre and each
+inverter's gate poly running across both devices to a contact at the cell
+centre. The device sizes are those of spice/sram_halfcell.spice. The
+replica column sits at the left, between the row drivers and column 0,
+and the dummy row at the bottom carries rwl across 32 dummy devices and up
+the replica column to rows 0 to 3. Substrate ties run under the bottom
+vss strap and between the N-wells above row 15, and every column has an
+N-well tie in the dummy row and one above row 15.
+
+The figures below are from commit f2f58fc. Capacitance is every extracted
+capacitor on the net summed (``signoff extract signoff/sram_array.toml``).
+Loads are the charge drawn by a 100 ps ramp from 0 to 1.2 V at tt, with
+the bitlines held at vdd, the other wordlines at 0 and the cells holding
+the checkerboard, from an ngspice deck written by hand on the extracted
+netlist.
+
+==================================  ===============================
+Figure                              Value
+==================================  ===============================
+Cell pitch and area                 3.52 x 1.27 um, 4.47 um2
+Array inside its prBoundary         60.62 x 24.06 um, 1,458.5 um2
+LU.b, farthest N+ from a tie        11.363 um (``make rules``)
+Bitline capacitance                 9.03 to 9.10 fF, rbl 9.08 fF
+bl against blb, worst column        -0.44% (column 0), -0.07% inside
+Junctions on each bitline           16, 1.146 um2, 14.16 um
+Data wordline capacitance           23.4 to 26.1 fF, rwl 23.7 fF
+Load, wl0, wl7, wl15                30.02, 29.79, 31.21 fF
+Load, rwl                           29.91 fF
+==================================  ===============================
+
+Thin cell a column pitch too narrow
+-----------------------------------
+
+With 0.105 um from the column edge to the pull-down strip (half of Act.b),
+the pull-down gate's end cap (0.18 um, SG13G2 Layout Rules, section 5.8)
+reaches 0.075 um past the edge. The neighbouring column's half is this half
+turned about the edge's midpoint, so its access gate, at the same height
+within 0.09 um, ends 0.225 um beyond the edge on the other side, 0.15 um
+from our end cap against 0.18 um of Gat.b. No choice of heights clears
+it, because both gates sit about 0.3 um from their own cell's edges. The
+strip now starts 0.12 um from the edge, which widens the cell from 3.49 to
+3.52 um.
+
+Cell height off the drawing grid
+--------------------------------
+
+The first draw at 1.275 um put the wordline at 0.6375 um, and the first
+DRC run failed Metal2, Metal3 and Via2 on the 5 nm grid, with Metal3
+enclosure and width errors that came from the rounding. The cell is now
+1.27 um high. The same run failed Metal1 and Metal2 area at the small tie
+pieces at the corners and the dummy jumpers, and Metal1 notch in the
+replica cell, where the new vdd tie of the complement node left a 0.145 um
+notch in its own net; each piece was grown.
+
+One bitline had a contact more
+------------------------------
+
+Sixteen rows mirrored in pairs meet at 17 contact edges, which alternate
+between blb and bl, so blb got nine bitline contacts and bl eight, and the
+two at the array's ends each served one cell with a whole diffusion. No end
+diffusion on bl can balance that in the extraction, because Magic gives
+junction area only to devices. Rows 8 to 15 now start on the bitline edge
+(row 8 is mirrored where the pattern would have it upright), so rows 7 and
+8 meet vss edge to bitline edge, 0.51 um apart (Act.b between their
+contact squares). Each bitline then has seven shared contacts and two of
+its own, and every bl and blb carries 16 junctions of 1.146 um2 and
+14.16 um. The row drivers must leave the same 0.51 um between rows 7 and 8.
+
+Outer bitlines light at the array's sides
+-----------------------------------------
+
+After that, blb15 came out at 8.85 fF against 9.13 fF on bl15 (3.1%), while
+inner columns matched within 0.07%. Magic's Metal2 sees the neighbouring
+column's vss pads under the shared vss line up to 8 um away (sidehalo), and
+the last column has none. Pads and vias of the missing neighbour on both
+outer vss lines bring blb15 within 0.3% of bl15. At first bl0 was 0.6%
+heavier than blb0, from the replica cells' tall Metal3 landings beside it,
+so only the four cells on rwl have them now (below).
+
+rwl heavier than a data wordline
+--------------------------------
+
+The first full draw, with 16 dummy devices on vss and 16 on vdd and jumpers
+like the cells', gave rwl 37.7 fF against 29.8 to 31.2 fF on wl0, wl7 and
+wl15. The replica column's part, four cells with their pieces beside the
+data wordlines' crossings and the line up to them, is about 8 fF of it.
+The rail of a dummy device moves less than expected: one device of access
+size took 0.346 fF from the ramp with source and drain on vss and 0.246 fF
+on vdd (a single-device ngspice deck), so 16 devices move rwl by 1.6 fF
+at most. These steps brought rwl to 29.9 fF:
+
+- every dummy device on vdd, its gate contact stacked straight up to rwl
+  (37.7 to 34.3 fF with the next step),
+- no vdd strap in Metal3 beside rwl at the bottom edge, because vdd has its
+  strap at the top,
+- rwl's line up the replica column in Metal4, and the four cells on rwl
+  with their piece in Metal4 on short Metal3 landings (32.7 to 31.5 fF),
+- the dummy devices at 0.15 um, the Activ minimum, instead of the access
+  device's 0.20 um (31.5 to 30.0 fF).
+
+At 0.15 um, putting both devices of two columns on vss moved rwl by
+-0.03 fF, because a vss device's wire to the column edge is lighter than a
+vdd device's, so all of them stay on vdd.

@@ -9,7 +9,8 @@ xp1 wlb wlen vdd vdd sg13_lv_pmos w=0.50u l=0.13u
 xp2 wlb p0 vdd vdd sg13_lv_pmos w=0.50u l=0.13u
 xp3 wlb p1 vdd vdd sg13_lv_pmos w=0.50u l=0.13u
 
-* wordline of 32 access gates and 40 um of wire, about 18 fF
+* wordline of 32 access gates and 60 um of wire, 29.8 to 31.2 fF in the drawn
+* array (design notes, Drawn array)
 xn4 wl wlb vss vss sg13_lv_nmos w=1.00u l=0.13u
 xp4 wl wlb vdd vdd sg13_lv_pmos w=2.50u l=0.13u
 .ends wl_driver
