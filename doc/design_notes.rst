@@ -645,26 +645,34 @@ the replica column to rows 0 to 3. Substrate ties run under the bottom
 vss strap and between the N-wells above row 15, and every column has an
 N-well tie in the dummy row and one above row 15.
 
-The figures below are from commit f2f58fc. Capacitance is every extracted
-capacitor on the net summed (``signoff extract signoff/sram_array.toml``).
-Loads are the charge drawn by a 100 ps ramp from 0 to 1.2 V at tt, with
-the bitlines held at vdd, the other wordlines at 0 and the cells holding
-the checkerboard, from an ngspice deck written by hand on the extracted
-netlist.
+The figures below are from the array as merged, with the dummy devices at
+0.185 um (below). Capacitance is every extracted capacitor on the net
+summed (``signoff extract signoff/sram_array.toml``). Loads are the charge
+that each port's source draws at tt, a bitline falling from 1.2 to 0.6 V
+or a wordline rising from 0 to 1.2 V, one at a time with every other port
+held and the cells holding the checkerboard (``python3
+scripts/array_loads.py build/extracted/sram_array.spice``, which
+tests/cases/array_loads_test.py runs on every CI run).
 
-==================================  ===============================
+==================================  =====================================
 Figure                              Value
-==================================  ===============================
+==================================  =====================================
 Cell pitch and area                 3.52 x 1.27 um, 4.47 um2
 Array inside its prBoundary         60.62 x 24.06 um, 1,458.5 um2
+LU.a, farthest P+ from its well tie 10.670 um (``make rules``)
 LU.b, farthest N+ from a tie        11.363 um (``make rules``)
 Bitline capacitance                 9.03 to 9.10 fF, rbl 9.08 fF
-bl against blb, worst column        -0.44% (column 0), -0.07% inside
 Junctions on each bitline           16, 1.146 um2, 14.16 um
 Data wordline capacitance           23.4 to 26.1 fF, rwl 23.7 fF
-Load, wl0, wl7, wl15                30.02, 29.79, 31.21 fF
-Load, rwl                           29.91 fF
-==================================  ===============================
+Load, bitlines                      11.62 to 11.68 fF, rbl 11.67 fF
+Load, blb against bl                -0.29% (columns 0 and 15), -0.14% inside
+Load, data wordlines                29.75 (wl7) to 32.41 fF (wl5)
+Load, rwl                           30.99 fF, 4.4% under wl5
+==================================  =====================================
+
+The data wordlines spread by 9% among themselves. Rows 0, 7, 8 and 15 have
+a neighbouring wordline on one side only and carry about 2.4 fF less than
+the inner rows, which see two.
 
 Thin cell a column pitch too narrow
 -----------------------------------
@@ -739,3 +747,9 @@ at most. These steps brought rwl to 29.9 fF:
 At 0.15 um, putting both devices of two columns on vss moved rwl by
 -0.03 fF, because a vss device's wire to the column edge is lighter than a
 vdd device's, so all of them stay on vdd.
+
+Those steps were judged against wl0, wl7 and wl15 only, which are among the
+light rows. Against every data wordline (scripts/array_loads.py), rwl at
+29.9 fF was 7.7% under wl5 at 32.4 fF. The gate load moves about 1 fF per
+um of dummy width in all, so 0.185 um puts rwl at 31.0 fF, in the middle
+of the spread and within 4.4% of every data wordline.

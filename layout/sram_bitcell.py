@@ -205,10 +205,9 @@ DUMMY_CONTACTS_Y = (0.255, 0.825)
 DUMMY_WORDLINE_Y = DUMMY_GATE_Y
 TIE_Y = 0.92
 
-# Dummy devices at the Activ minimum width. At the access width, with every
-# device on vdd, rwl came out 5 to 7% above the data wordlines (design
-# notes, Drawn array).
-DUMMY_WIDTH = 0.15
+# Dummy devices a little narrower than the access devices, which trims rwl
+# into the middle of the data wordlines' spread (design notes, Drawn array)
+DUMMY_WIDTH = 0.185
 
 
 def draw_dummy_half(layout, rail):

@@ -51,6 +51,23 @@ def check(name, path, folder, status, figures=None, tolerance=0.01):
     print(f"test {name}: {'pass' if ok else 'fail'}")
 
 
+def extracted_case(folder):
+    """The drawn array, extracted by signoff as its other checks see it,
+    must hold both limits."""
+    gds = ROOT / "build" / "layout" / "sram_array.gds"
+    if not gds.is_file():
+        print(f"--- extracted_array_loads\nno {gds}: run make layout first")
+        print("test extracted_array_loads: fail")
+        return
+    result = subprocess.run(["signoff", "extract", "signoff/sram_array.toml"], cwd=ROOT,
+                            capture_output=True, text=True, timeout=600)
+    if result.returncode != 0:
+        print(f"--- extracted_array_loads\n{result.stdout}{result.stderr}")
+        print("test extracted_array_loads: fail")
+        return
+    check("extracted_array_loads", ROOT / "build" / "extracted" / "sram_array.spice", folder, PASS)
+
+
 def main():
     with tempfile.TemporaryDirectory() as work:
         folder = Path(work)
@@ -97,6 +114,8 @@ def main():
         check("garbled_netlist", garbled, folder, ERROR)
         swapped = netlist(folder, "swapped", {}, ports=PORTS[1:2] + PORTS[:1] + PORTS[2:])
         check("ports_out_of_order", swapped, folder, ERROR)
+
+        extracted_case(folder)
     return 0
 
 
