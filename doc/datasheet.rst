@@ -484,10 +484,13 @@ tenth of the offset sigma and under 1% of the smallest split.
 Area
 ----
 
-The drawn array, 16 by 16 bit cells and the replica column with its
-substrate and well ties, measures 2,272.9 um2 (layout/sram_array.py). The
-bit cell is 4.0 by 1.8 um. The periphery and the controller are not drawn
-yet, so the macro's area is not known. The controller's routed die in the
+The drawn array, 16 by 16 bit cells, the replica column and the dummy row
+with their substrate and well ties, measures 60.62 by 24.06 um, 1,458.5 um2
+inside its cell boundary (layout/sram_array.py, signoff's area figure). The
+bit cell is 3.52 by 1.27 um (4.47 um2) against the kit's 2.81 by 1.07 um
+(3.01 um2), both with 0.13 um devices. Ours keeps a 0.30 um pull-up length
+and a 0.50 um pull-down for its write and read margins. The periphery and
+the controller are not drawn yet, so the macro's area is not known. The controller's routed die in the
 flow is 111 by 111 um at 30% utilisation (R2), far larger than the cells
 it holds.
 
@@ -584,9 +587,9 @@ word, and our leakage is the whole macro's idle current times the supply.
      - 0.099 nW
      - 0.012 nW
    * - Area a bit
-     - 8.9 um2, array only
+     - 5.7 um2, array only
      - 8.6 um2, whole macro
-     - 8.9 um2, array only
+     - 5.7 um2, array only
      - 8.6 um2, whole macro
 
 The kit's figures are typed in from its datasheet (clock to data out 5.03

@@ -16,7 +16,7 @@ LAYER_PROPERTIES = PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "klayout" / "tech" / 
 
 WIDTH = 1500
 HEIGHT = 800
-CAPTION = ("sram_array layout (16 x 16 bit cells and the replica column), "
+CAPTION = ("sram_array layout (16 x 16 bit cells, the replica column and the dummy row), "
            "made by scripts/plot_layout.py from build/layout/sram_array.gds")
 
 

@@ -305,13 +305,37 @@ The other targets are outside CI:
 
 ## Drawn array
 
-The bit cell is 4.0 by 1.8 um, drawn by layout/sram_array.py with
-klayout.db. Rows are mirrored so that neighbours share their supply and
-bitline contacts, the replica column sits beside column 15 with its
-wordline cut at its edge, and rwl and vss run down that column. The
-array with its ties measures 2,272.9 um2 and passes signoff's drc, lvs and
-pex (`signoff run signoff/sram_array.toml`). The picture below is written
-by scripts/plot_layout.py.
+The bit cell is 3.52 by 1.27 um (4.47 um2), drawn by layout/sram_bitcell.py
+with klayout.db. It is a point-symmetric thin cell with the device sizes of
+spice/sram_halfcell.spice and no tie of its own. The kit's own cell is
+2.81 by 1.07 um (3.01 um2), also with 0.13 um devices. layout/sram_array.py
+places 16 rows of 16 cells with the replica column at the left, between
+where the row drivers will sit and column 0, and a dummy row at the bottom.
+Rows are mirrored in pairs so that neighbours share their supply and
+bitline contacts, and rows 8 to 15 start on the bitline edge, 0.51 um above
+row 7, so that bl and blb each get seven shared contacts and two of their
+own. rwl enters at the left edge at the dummy row, crosses 32 dummy
+devices (0.185 um wide, no contact to any bitline, source and drain on
+vdd) and turns up the replica column to its four cells. Substrate and
+N-well ties sit in the rows above row 15 and in the dummy row and tie row
+below row 0. A prBoundary keeps every shape at least half its layer's space
+rule inside, so a neighbour can abut without spacing of its own.
+
+| Ports | Layer | Where |
+|---|---|---|
+| wl0 to wl15, rwl | Metal3 | left edge, one a row, rwl at the dummy row |
+| bl0 to bl15, blb0 to blb15, rbl | Metal2 | bottom edge, at the column pitch, rbl in the replica column |
+| vdd | Metal3 strap | across the top, to both side edges |
+| vss | Metal1 strap | across the bottom, to both side edges, and a strap across the top |
+
+The array measures 60.62 by 24.06 um (1,458.5 um2 inside its boundary,
+against 2,272.9 um2 before) and passes signoff's drc, lvs and pex
+(`signoff run signoff/sram_array.toml`). layout/rules.py gives LU.a 10.67 um
+and LU.b 11.36 um against 20 um. On the extracted array at tt
+(scripts/array_loads.py), the bitlines carry 11.62 to 11.68 fF with blb
+within 0.29% of bl in every column, and rwl carries 30.99 fF against 29.75
+to 32.41 fF on the data wordlines, within 4.4% of each. The picture below
+is written by scripts/plot_layout.py.
 
 ![The drawn array](doc/plots/sram_array_layout.png)
 
