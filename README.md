@@ -137,25 +137,28 @@ The job counts follow `nproc`.
 `make compare` runs read_cycle and bitline_split (no mismatch) on the
 schematic array with its estimated wire loads and on the extracted array,
 under the same schematic periphery. The table is from `make compare
-CORES=2` at commit 798f926, which took 6.5 minutes.
+CORES=2` at commit a71f83a, the final drawn array, which took 5.9 minutes
+with three other simulations on the machine.
 
 | Figure | Condition | Schematic | Extracted | Extracted less schematic |
 |---|---|---|---|---|
-| vdd current at idle | tt, 1.2 V, 27 C | 22.85 nA | 22.57 nA | -0.28 nA |
-| Split at sae | tt, 1.2 V, 27 C | 593.9 mV | 539.8 mV | -54.1 mV |
-| Lowest selected bitline | tt, 1.2 V, 27 C | 14.1 mV | 29.6 mV | +15.5 mV |
-| Read access | tt, 1.2 V, 27 C | 1.416 ns | 1.418 ns | +0.002 ns |
-| vdd current at idle | ss, 1.08 V, -20 C | 1.14 nA | 1.11 nA | -0.03 nA |
-| Split at sae | ss, 1.08 V, -20 C | 536.3 mV | 486.3 mV | -50.0 mV |
-| Lowest selected bitline | ss, 1.08 V, -20 C | 5.5 mV | 23.5 mV | +18.0 mV |
-| Read access | ss, 1.08 V, -20 C | 2.248 ns | 2.281 ns | +0.034 ns |
+| vdd current at idle | tt, 1.2 V, 27 C | 22.86 nA | 22.58 nA | -0.28 nA |
+| Split at sae | tt, 1.2 V, 27 C | 601.4 mV | 621.5 mV | +20.1 mV |
+| Lowest selected bitline | tt, 1.2 V, 27 C | 39.1 mV | 22.4 mV | -16.7 mV |
+| Read access | tt, 1.2 V, 27 C | 1.579 ns | 1.577 ns | -0.002 ns |
+| vdd current at idle | ss, 1.08 V, -20 C | 1.146 nA | 1.115 nA | -0.031 nA |
+| Split at sae | ss, 1.08 V, -20 C | 538.9 mV | 552.8 mV | +13.9 mV |
+| Lowest selected bitline | ss, 1.08 V, -20 C | 32.1 mV | 17.7 mV | -14.5 mV |
+| Read access | ss, 1.08 V, -20 C | 2.547 ns | 2.542 ns | -0.005 ns |
 
-The idle current and the access agree within 3% and 1.5%. The extracted
-bitlines split about 50 mV less at sae and stop some 15 mV higher, which
-suggests that the drawn bitline is somewhat heavier than the schematic's
-estimate. The
-access does not move with it, because it is set by the replica column and
-the sense timing, and the replica column carries the same drawn load.
+The idle current and the access agree within 3% and 0.2%. The wire
+estimate now takes each net's capacitance from the extraction of the same
+array (scripts/gen_array.py), so what is left is the difference between a
+lumped capacitor to vss and the extraction's coupling to the neighbouring
+nets. The extracted bitlines split 14 to 20 mV more at sae and fall about
+15 mV further, the sign of a drawn bitline a little lighter than its
+estimate in a read, where the neighbouring bitline of the pair moves the
+other way only slightly.
 
 ### Controller in Icarus
 
