@@ -156,9 +156,8 @@ estimate now takes each net's capacitance from the extraction of the same
 array (scripts/gen_array.py), so what is left is the difference between a
 lumped capacitor to vss and the extraction's coupling to the neighbouring
 nets. The extracted bitlines split 14 to 20 mV more at sae and fall about
-15 mV further, the sign of a drawn bitline a little lighter than its
-estimate in a read, where the neighbouring bitline of the pair moves the
-other way only slightly.
+15 mV further, so in a read the drawn bitline acts a little lighter than
+its lumped estimate.
 
 ### Controller in Icarus
 
