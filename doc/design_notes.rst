@@ -753,3 +753,99 @@ light rows. Against every data wordline (scripts/array_loads.py), rwl at
 29.9 fF was 7.7% under wl5 at 32.4 fF. The gate load moves about 1 fF per
 um of dummy width in all, so 0.185 um puts rwl at 31.0 fF, in the middle
 of the spread and within 4.4% of every data wordline.
+
+Read edges on the final array
+-----------------------------
+
+read_cycle now prints the edges of its second read (word 1 after word 0,
+so every bit moves), in ns after the clock edge and each at mid-rail
+except rbl, which is taken where it falls through the detector's own
+switching point. A copy of rbl_detector with its input on its output sits
+at that point, and read_cycle reads it at the corner (detector_trip_mv). The
+copy has its own supply, so it adds nothing to the energy. The share is
+the replica's discharge (rwl up to the trip) over the selected wordline's
+pulse. benches/measure/read_edges.ngs makes these figures and
+tests/cases/read_edges_measure.sp holds it to known edges.
+
+The first column is the array before it was made final (``signoff sim
+signoff/sram16x16.toml read_cycle --corner tt`` at commit 22fe4ce). The
+others are the final array, tt from make compare at commit a71f83a and ss
+from ``signoff sim signoff/sram16x16.toml read_cycle --corner ss`` at
+commit 6eab8bf, both extracted.
+
+.. list-table::
+   :header-rows: 1
+
+   * - read_cycle
+     - tt, before
+     - tt
+     - ss, -20 C
+     - ss, 100 C
+   * - rwl up
+     - 0.918
+     - 0.951
+     - 1.515
+     - 1.503
+   * - Selected wordline up
+     - 0.948
+     - 0.951
+     - 1.516
+     - 1.504
+   * - rbl at the detector's trip
+     - 1.013
+     - 1.072
+     - 1.717
+     - 1.709
+   * - done
+     - 1.083
+     - 1.144
+     - 1.838
+     - 1.829
+   * - sae
+     - 1.237
+     - 1.297
+     - 2.072
+     - 2.067
+   * - Selected wordline down
+     - 1.514
+     - 1.579
+     - 2.522
+     - 2.515
+   * - Access
+     - 1.521
+     - 1.577
+     - 2.542
+     - 2.542
+   * - Detector trip, mV
+     - 617
+     - 617
+     - 547
+     - 553
+   * - Replica share of the wordline pulse, %
+     - 16.7
+     - 19.3
+     - 20.1
+     - 20.4
+   * - Wordline down after done, ps
+     - 430
+     - 435
+     - 684
+     - 686
+   * - Lowest selected bitline, mV
+     - 35.4
+     - 29.6
+     - 18.3
+     - 48.5
+   * - Read energy, pJ
+     - 2.562
+     - 2.625
+     - 2.023
+     - 2.061
+
+rwl now rises with the selected wordline instead of 30 to 40 ps ahead of
+it, and the replica column's heavier rwl and rbl (31.0 and 11.7 fF against
+9.6 and 10.1 fF before) slow the replica's discharge from 95 to 121 ps at
+tt and to 202 ps at ss. Access grows by 56 ps at tt and by about 90 ps at
+ss (2.45 ns before, the CI run of commit 1f97796). Gate delays still set
+four fifths of the wordline pulse, and the wordline still falls about
+0.7 ns after done at ss, which is what the read timing step rebuilds.
