@@ -10,20 +10,20 @@
 // Corner figures. The timed_model bench writes a file of these defines for its
 // corner, and a build names it with -DSRAM16X16_CORNER=\"file\". Without
 // it the model takes the typical corner's figures below, from the timed_model
-// bench at tt on commit 7799abc (signoff sim -j 2 signoff/sram16x16.toml
-// timed_model --corner tt,ss --out build/tm_check).
+// bench at tt on the final drawn array, commit 1a69cfd (signoff sim
+// signoff/sram16x16.toml timed_model --corner tt --out build/tm_tt).
 `ifdef SRAM16X16_CORNER
 `include `SRAM16X16_CORNER
 `else
 `define SRAM16X16_CONTROLLER_NS            0.4741
-`define SRAM16X16_LAUNCH_TO_WORDLINE_NS    0.4761
-`define SRAM16X16_WORDLINE_TO_SAE_NS       0.2908
-`define SRAM16X16_SAE_TO_DOUT_NS           0.2874
-`define SRAM16X16_LAUNCH_TO_READ_DONE_NS   0.7151
-`define SRAM16X16_LAUNCH_TO_WRITE_DONE_NS  1.2806
-`define SRAM16X16_CLEAR_TO_DONE_LOW_NS     1.4755
-`define SRAM16X16_READ_ENERGY_PJ           2.5533
-`define SRAM16X16_WRITE_ENERGY_PJ          1.6539
+`define SRAM16X16_LAUNCH_TO_WORDLINE_NS    0.4787
+`define SRAM16X16_WORDLINE_TO_SAE_NS       0.3490
+`define SRAM16X16_SAE_TO_DOUT_NS           0.2822
+`define SRAM16X16_LAUNCH_TO_READ_DONE_NS   0.7766
+`define SRAM16X16_LAUNCH_TO_WRITE_DONE_NS  1.3414
+`define SRAM16X16_CLEAR_TO_DONE_LOW_NS     1.4897
+`define SRAM16X16_READ_ENERGY_PJ           2.6120
+`define SRAM16X16_WRITE_ENERGY_PJ          1.7350
 `endif
 
 module sram16x16_model #(
