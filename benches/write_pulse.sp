@@ -93,8 +93,11 @@ while row lt 8
   let pulse_start = 1e-8 * row + 1e-9
   let column = 0
   while column lt 16
+    let pulse_node = 2 * (16 * row + column) + 1
+    let pulse_node_b = pulse_node + 1
+    let pulse_cell = $cell_nodes[$&pulse_node] - $cell_nodes[$&pulse_node_b]
     let pulse_cross = pulse_big - pulse_big
-    meas tran pulse_cross when v(cell_r{$&row}c{$&column})=0 td=$&pulse_start
+    meas tran pulse_cross when pulse_cell=0 td=$&pulse_start
     let slack_flip[16 * row + column] = pulse_cross - pulse_rise
     let column = column + 1
   end

@@ -128,31 +128,34 @@ def state_expect(pattern):
 
 
 def cell_readout():
-    """Control lines setting cell_q to the final q - qb of every data cell."""
+    """Control lines setting cell_q to the final q - qb of every data cell.
+    A cell whose nodes cannot be read keeps 0, which the state check fails."""
     lines = ["*ng_script\n", HEADER,
-             "* final q - qb of each data cell, index 16 r + c, read from the\n",
-             "* probes of cells_probe.inc\n",
-             f"let cell_q = vector({WORDS * BITS})\n"]
+             "* final q - qb of each data cell, index 16 r + c, from the storage\n",
+             "* nodes that cells_probe.inc saves and lists in cell_nodes\n",
+             f"let cell_q = vector({WORDS * BITS}) * 0\n",
+             "let cell_last = length(time) - 1\n"]
     for r in range(WORDS):
         for c in range(BITS):
-            lines.append(f"let cell_diff = v(cell_r{r}c{c})\n")
-            lines.append(f"let cell_q[{r * BITS + c}] = cell_diff[length(cell_diff) - 1]\n")
+            index = r * BITS + c
+            q, qb = f"$cell_nodes[{2 * index + 1}]", f"$cell_nodes[{2 * index + 2}]"
+            lines.append(f"let cell_q[{index}] = {q}[cell_last] - {qb}[cell_last]\n")
     return "".join(lines)
 
 
 def cell_probes():
-    """Top-level probes cell_rRcC = q - qb, so that .control lines read the
-    same names on the schematic and on the flat extracted array (where
-    xarray.xr0c0.q becomes xarray.xr0c0_q). signoff renames the nets in these
-    deck lines, but not in files that .control reads by source."""
-    lines = [HEADER, "* q - qb of each data cell, read by the state check and write_pulse\n"]
-    for r in range(WORDS):
-        for c in range(BITS):
-            node = f"xarray.xr{r}c{c}"
-            lines.append(f"bcell_r{r}c{c} cell_r{r}c{c} 0 v=v({node}.q)-v({node}.qb)\n")
-    for r in range(WORDS):
-        probes = " ".join(f"v(cell_r{r}c{c})" for c in range(BITS))
-        lines.append(f".save {probes}\n")
+    """Saves the storage nodes of every data cell and lists them in cell_nodes
+    for .control, q then qb of cell 16 r + c. The list stands in a deck
+    include, where signoff renames each v(...) on the flat extracted array
+    (xarray.xr0c0.q becomes xarray.xr0c0_q), as it does not in files that
+    .control reads by source. Nothing is evaluated while the run steps."""
+    lines = [HEADER, "* storage nodes of each data cell, for the state check and write_pulse\n"]
+    nodes = [[f"xarray.xr{r}c{c}.{side}" for c in range(BITS) for side in ("q", "qb")] for r in range(WORDS)]
+    for row in nodes:
+        lines.append(".save " + " ".join(f"v({node})" for node in row) + "\n")
+    lines.append(".control\n")
+    lines.append("set cell_nodes = ( " + " ".join(f"v({node})" for row in nodes for node in row) + " )\n")
+    lines.append(".endc\n")
     return "".join(lines)
 
 
