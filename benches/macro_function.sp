@@ -15,6 +15,10 @@ vvss vss 0 0
 .include $ROOT/benches/state/outputs.ic
 .include $ROOT/benches/state/cells_probe.inc
 
+* Plain Newton does not find the operating point of the whole macro with its
+* cells held, so the run starts with gmin stepping
+.option noopiter
+
 .control
 set project_root = $ROOT
 set stimulus_file = $ROOT/benches/stimulus/function.ngs

@@ -46,6 +46,10 @@ vdin13 din_l13 0 0
 vdin14 din_l14 0 0
 vdin15 din_l15 0 0
 
+* Plain Newton does not find the operating point of the whole macro with its
+* cells held, so the run starts with gmin stepping
+.option noopiter
+
 .control
 set project_root = $ROOT
 tran 100p 40n 0 100p

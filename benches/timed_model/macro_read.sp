@@ -33,6 +33,10 @@ vvss vss 0 0
 
 .save v(xperiphery.sae)
 
+* Plain Newton does not find the operating point of the whole macro with its
+* cells held, so the run starts with gmin stepping
+.option noopiter
+
 .control
 set project_root = $ROOT
 tran 20p 22.5n 0 100p

@@ -102,6 +102,10 @@ claunch launch vss 4f
 .ic v(xcolumn14.xout.hold)=0 v(xcolumn14.xout.hold_b)={vdd}
 .ic v(xcolumn15.xout.hold)=0 v(xcolumn15.xout.hold_b)={vdd}
 
+* Plain Newton does not find the operating point of these blocks with their
+* cells held, so the run starts with gmin stepping
+.option noopiter
+
 .control
 tran 10p 33n 0 50p
 set wr_singlescale
