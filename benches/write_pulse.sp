@@ -93,9 +93,11 @@ while row lt 8
   let pulse_start = 1e-8 * row + 1e-9
   let column = 0
   while column lt 16
-    let pulse_node = 2 * (16 * row + column) + 1
-    let pulse_node_b = pulse_node + 1
-    let pulse_cell = $cell_nodes[$&pulse_node] - $cell_nodes[$&pulse_node_b]
+    * q and qb in cell_nodes. ngspice ends a name at an underscore inside a
+    * list index, so the two indices have plain names.
+    let qnode = 2 * (16 * row + column) + 1
+    let qbnode = qnode + 1
+    let pulse_cell = $cell_nodes[$&qnode] - $cell_nodes[$&qbnode]
     let pulse_cross = pulse_big - pulse_big
     meas tran pulse_cross when pulse_cell=0 td=$&pulse_start
     let slack_flip[16 * row + column] = pulse_cross - pulse_rise
