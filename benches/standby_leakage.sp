@@ -52,7 +52,8 @@ vdin15 din_l15 0 0
 
 .control
 set project_root = $ROOT
-tran 100p 40n 0 100p
+* Nothing switches, so the step may grow to 1 ns
+tran 100p 40n 0 1n
 let leak_vdd = v(vdd)[0]
 let leak_big = 1e308 * 10
 

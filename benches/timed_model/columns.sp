@@ -36,7 +36,7 @@ cdout1 dout1 vss 10f
 .ic v(xout1.hold)={vdd} v(xout1.hold_b)=0
 
 .control
-tran 10p 33n 0 50p
+tran 10p 33n 0 100p
 set wr_singlescale
 set wr_vecnames
 wrdata $DIR/columns.txt v(sae) v(dout0) v(dout1) v(xcolumn_cells.xr0c0_q) v(xcolumn_cells.xr0c0_qb) v(xcolumn_cells.xr0c1_q) v(xcolumn_cells.xr0c1_qb) i(vvdd)

@@ -39,7 +39,8 @@ vvss vss 0 0
 
 .control
 set project_root = $ROOT
-tran 20p 22.5n 0 100p
+* Outside the read nothing moves, so the step may grow to 500 ps there
+tran 20p 22.5n 0 500p
 let cycle_vdd = v(vdd)[0]
 let cycle_half = cycle_vdd / 2
 let cycle_big = 1e308 * 10
