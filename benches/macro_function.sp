@@ -22,7 +22,8 @@ vvss vss 0 0
 .control
 set project_root = $ROOT
 set stimulus_file = $ROOT/benches/stimulus/function.ngs
-tran 50p 652n 0 100p
+* Between cycles nothing moves, so the step may grow to 1 ns there
+tran 50p 652n 0 1n
 source $project_root/benches/function_report.ngs
 .endc
 .end
