@@ -15,10 +15,15 @@ vvss vss 0 0
 .include $ROOT/benches/state/outputs.ic
 .include $ROOT/benches/state/cells_probe.inc
 
+* Plain Newton does not find the operating point of the whole macro with its
+* cells held, so the run starts with gmin stepping
+.option noopiter
+
 .control
 set project_root = $ROOT
 set stimulus_file = $ROOT/benches/stimulus/function.ngs
-tran 50p 652n 0 100p
+* Between cycles nothing moves, so the step may grow to 1 ns there
+tran 50p 652n 0 1n
 source $project_root/benches/function_report.ngs
 .endc
 .end

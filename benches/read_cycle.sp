@@ -15,6 +15,10 @@ vvss vss 0 0
 .include $ROOT/benches/state/outputs.ic
 .include $ROOT/benches/state/cells_probe.inc
 
+* Plain Newton does not find the operating point of the whole macro with its
+* cells held, so the run starts with gmin stepping
+.option noopiter
+
 * The detector's trip at this corner: a copy with its input on its output
 * sits at its switching point. Its own supply keeps it out of the energy.
 vtrip_supply trip_vdd 0 {vdd}

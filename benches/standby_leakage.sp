@@ -46,9 +46,14 @@ vdin13 din_l13 0 0
 vdin14 din_l14 0 0
 vdin15 din_l15 0 0
 
+* Plain Newton does not find the operating point of the whole macro with its
+* cells held, so the run starts with gmin stepping
+.option noopiter
+
 .control
 set project_root = $ROOT
-tran 100p 40n 0 100p
+* Nothing switches, so the step may grow to 1 ns
+tran 100p 40n 0 1n
 let leak_vdd = v(vdd)[0]
 let leak_big = 1e308 * 10
 
