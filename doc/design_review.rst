@@ -8,6 +8,11 @@ specification added the three rows on the write pulse, the controller's
 delay and the offset search. The review of the first transistor macro and
 of the revised plan added the rows after those.
 
+The review of the finished macro (commit 1f97796) reran it from a clean
+clone and read its waveforms, sign-off, layout and documents. Its thirteen
+faults are in the second table. Where a later step of the plan builds the
+fix, the last column says so.
+
 .. list-table::
    :header-rows: 1
    :widths: 30 8 32 30
@@ -184,3 +189,113 @@ of the revised plan added the rows after those.
        drives the read SNM negative.
      - The cell_pulldown_access_swap fault, rerun by signoff's faults check
        on read_snm.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - The replica sets a tenth of the read wordline pulse at ss, -20 C
+       (102 of 907 ps from wl1), and gate delays set the rest. The
+       wordline falls 678 ps after done and the selected bitline reaches
+       26 mV.
+     - High
+     - done drives only the sae gate and a short stop path to the row
+       drivers, the wordline's end is timed from done, and the write delay
+       and cycle_done hang on a buffer of done.
+     - Not built yet (the next step, the read timing). read_cycle already
+       prints the edges of its second read, the replica's share of the
+       wordline pulse, the wordline's fall after done and the lowest
+       bitline at every corner it runs.
+   * - The split row measures the bitlines, while the amplifier sees its
+       sense nodes, which lag them by 125 to 145 ps (465 against 228 mV at
+       sae, ss, -20 C).
+     - High
+     - An own row on the sense-node split when isolation turns off, a
+       shorter lag, and sa_offset on the real output latch with its
+       bitlines settled.
+     - Not built yet (the read timing step).
+   * - sa_offset and sa_noise load the amplifier with ideal 2 fF
+       capacitors, bitline_split and standby_leakage tie addr_l, din_l
+       and we_l to ideal sources, and ff never runs cold.
+     - Medium
+     - Every block loaded with its next stage, every pin through a source
+       impedance, and ff at 1.32 V, -20 C in the stage table and the
+       crossings.
+     - Not built yet (the read timing step).
+   * - Every controller output arrives at once in d_cosim, so the start of
+       a cycle rests on about two gates of margin and the routed skew
+       between address and launch is in no run.
+     - Medium
+     - Each output takes its own routed delay, and a run with the address
+       at its latest arrival shows that no old row opens.
+     - Not built yet (the controller outputs step).
+   * - The array's edges are not ready for the periphery: rwl and rbl pins
+       64 um from their drivers, supply stubs inside the edge, no cell
+       boundary, bitlines on Metal3 stubs.
+     - High
+     - The replica column sits beside the row drivers, rwl is pinned on
+       Metal3 at the left edge, the bitlines and rbl on Metal2 at the
+       bottom edge, the supplies as straps to a prBoundary with half-rule
+       margins.
+     - signoff's drc and lvs of sram_array. The periphery's abutment
+       comes with the drawn periphery.
+   * - rwl carries a third of a data wordline's load (9.6 against 28.3 to
+       29.3 fF), so it rises about 40 ps early at ss.
+     - Medium
+     - A 17th row driver drives rwl across a dummy row of 32 access gates
+       with no bitline contact and up the replica column.
+     - tests/cases/array_loads_test.py, which holds rwl within 5% of
+       every data wordline on the extracted array (scripts/array_loads.py).
+   * - Every complement bitline is 1.8 to 2.7% heavier than its true
+       bitline, a fixed offset of about 9 mV.
+     - Medium
+     - Both bitlines get the same contacts, end diffusions and pin stubs.
+     - tests/cases/array_loads_test.py, which holds bl and blb of every
+       column within 0.5% on the extracted array.
+   * - The cell is 2.4 times the kit's (7.2 against 3.01 um2), with a
+       substrate tie in every half cell and LU.a checked by nothing.
+     - Medium
+     - The cell shrinks to at most 4.5 um2 with its device sizes kept,
+       ties move to rows at the array's edges, and layout/rules.py
+       measures LU.a.
+     - signoff's drc, lvs and area of sram_array, and make rules with its
+       tests in tests/cases/rules_test.py.
+   * - The datasheet misquotes the kit's SRAM and lacks the views, pulse
+       widths, output transition, input slew and write energy that an
+       integrator needs.
+     - Medium
+     - The figures corrected and the missing items added from runs, with
+       setup, hold and width checks in the timed model.
+     - Not built yet (the datasheet step).
+   * - A case file can drop its own results without failing: a vvp crash
+       removes eight results of model_cycle_test.py and the run stays
+       green.
+     - Medium
+     - Each case file states how many results it prints, tests/run fails
+       on any other count, and every tool's exit status is checked.
+     - Not built yet (the test runner step).
+   * - No circuit fault moves a figure of the model. The output buffer's
+       pull-up at a tenth of its width moved access_skew only to 7.3%.
+     - Medium
+     - A fault in a block that the model's runs characterise, caught by a
+       row on a short bench.
+     - Not built yet (the read timing step).
+   * - CI has little room left on a slow machine with two cores (47.9
+       minutes on 2 cores of one machine, about 100 minutes on a machine
+       twice as slow).
+     - Medium
+     - The macro runs made cheaper without touching a row, a pattern or a
+       limit, each trial recorded, and the simulation total compared with
+       1f97796's on the same machine.
+     - The simulation total that scripts/run_times.py prints at the end of
+       CI, recorded for both commits in the README.
+   * - The function benches exercise one kind of access, and no
+       transistor run can fail a setup or hold figure.
+     - Medium
+     - A short sequence of access hazards at ss and at ff, -20 C with a
+       per-bit report, and setup and hold checks in the timed model.
+     - Not built yet (the read timing and datasheet steps).
