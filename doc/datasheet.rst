@@ -23,9 +23,9 @@ controller current. The runs are:
      - Command
      - Commit
    * - R1
-     - ``scripts/datasheet_runs.py -j 5`` (read_cycle and standby_leakage,
+     - ``scripts/datasheet_runs.py -j 4`` (read_cycle and standby_leakage,
        no mismatch, at each point of the tables below)
-     - 7799abc
+     - 98570c9
    * - R2
      - ``signoff sim signoff/sram16x16.toml controller_flow --corner tt``
      - d09671b
@@ -37,7 +37,8 @@ controller current. The runs are:
      - c4fc419
    * - R5
      - ``make plots``
-     - 02cc1e8, the supply plot rerun at 4c7ebda
+     - 02cc1e8 for the margin plots, the read plot rerun at 19f6804, the
+       supply plot at 98570c9 and the layout plot at 6eab8bf
 
 Block diagram
 -------------
@@ -192,65 +193,65 @@ conditions of the kit's compiled SRAM datasheets.
      - tt
      - 1.2 V
      - 27 C
-     - 1.469 ns
-     - 1.521 ns
-     - 2.67 ns
+     - 1.524 ns
+     - 1.577 ns
+     - 2.74 ns
    * - Slow corner, cold
      - ss
      - 1.08 V
      - -20 C
-     - 2.366 ns
-     - 2.452 ns
-     - 4.05 ns
+     - 2.455 ns
+     - 2.542 ns
+     - 4.17 ns
    * - Slow corner, hot
      - ss
      - 1.08 V
      - 100 C
-     - 2.360 ns
-     - 2.451 ns
-     - 4.21 ns
+     - 2.450 ns
+     - 2.542 ns
+     - 4.31 ns
    * - Fast corner
      - ff
      - 1.32 V
      - 100 C
-     - 1.062 ns
-     - 1.100 ns
-     - 2.05 ns
+     - 1.101 ns
+     - 1.140 ns
+     - 2.10 ns
    * - Slow n, fast p
      - sf
      - 1.08 V
      - -20 C
-     - 1.881 ns
      - 1.947 ns
-     - 3.31 ns
+     - 2.011 ns
+     - 3.39 ns
    * - Fast n, slow p
      - fs
      - 1.08 V
      - 100 C
-     - 1.882 ns
-     - 1.948 ns
-     - 3.42 ns
+     - 1.957 ns
+     - 2.022 ns
+     - 3.52 ns
    * - Slow library
      - ss
      - 1.08 V
      - 125 C
-     - 2.356 ns
-     - 2.447 ns
-     - 4.22 ns
+     - 2.446 ns
+     - 2.537 ns
+     - 4.34 ns
    * - Typical library
      - tt
      - 1.2 V
      - 25 C
-     - 1.467 ns
-     - 1.520 ns
-     - 2.66 ns
+     - 1.523 ns
+     - 1.575 ns
+     - 2.73 ns
    * - Fast library
      - ff
      - 1.32 V
      - -40 C
-     - 0.978 ns
-     - 1.011 ns
-     - 1.79 ns
+     - 1.014 ns
+     - 1.047 ns
+     - 1.84 ns
 
 The specification's limit is 4.0 ns at the slow corner, 1.08 V, at both
 temperature ends. A write ends later than a read, because done is delayed
@@ -326,42 +327,42 @@ flow's estimate at 100 MHz with its default switching activity (R2).
      - Write, model
      - Controller, flow
    * - tt, 1.2 V, 27 C
-     - 2.562 pJ
+     - 2.625 pJ
      - 2.553 pJ
      - 1.654 pJ
      -
    * - ss, 1.08 V, -20 C
-     - 1.966 pJ
+     - 2.023 pJ
      - 1.970 pJ
      - 1.152 pJ
      -
    * - ff, 1.32 V, 100 C
-     - 3.374 pJ
+     - 3.442 pJ
      - 3.344 pJ
      - 2.565 pJ
      -
    * - sf, 1.08 V, -20 C
-     - 2.015 pJ
+     - 2.066 pJ
      - 2.011 pJ
      - 1.283 pJ
      -
    * - fs, 1.08 V, 100 C
-     - 2.101 pJ
+     - 2.149 pJ
      - 2.090 pJ
      - 1.312 pJ
      -
    * - Slow library, ss, 1.08 V, 125 C
-     - 2.025 pJ
+     - 2.075 pJ
      -
      -
      - 140 uW, 1.40 pJ a cycle
    * - Typical library, tt, 1.2 V, 25 C
-     - 2.562 pJ
+     - 2.626 pJ
      -
      -
      -
    * - Fast library, ff, 1.32 V, -40 C
-     - 3.214 pJ
+     - 3.290 pJ
      -
      -
      - 214 uW, 2.14 pJ a cycle
@@ -407,14 +408,14 @@ bitlines precharged, is what the specification limits (5 uA at ff,
      - 235 nA
      - 453 nA
    * - Slow library, ss, 1.08 V, 125 C
-     - 34.3 nA
+     - 34.2 nA
      - 111 nA
    * - Typical library, tt, 1.2 V, 25 C
      - 7.6 nA
      - 21.2 nA
    * - Fast library, ff, 1.32 V, -40 C
      - 16.9 nA
-     - 41.7 nA
+     - 41.8 nA
 
 Margins under mismatch
 ----------------------
@@ -503,7 +504,7 @@ Limits of use
 The macro is specified for 1.08 to 1.32 V and -20 to 100 C at a 100 MHz
 clock. At 0.9 V and tt, outside that range, the checkerboard and its
 inverse still read correctly on words 0, 5, 10 and 15 (the stretch row,
-R4), and a read takes 3.17 ns (R5).
+R4), and a read takes 3.29 ns (R5).
 
 Timed model
 -----------
@@ -572,14 +573,14 @@ word, and our leakage is the whole macro's idle current times the supply.
      - sram16x16, 1.2 V, 25 C
      - Kit 256 x 8, 1.2 V, 25 C
    * - Clock to dout
-     - 2.45 ns
+     - 2.54 ns
      - 5.03 ns
-     - 1.52 ns
+     - 1.58 ns
      - 3.00 ns
    * - Energy a bit read
-     - 0.127 pJ
+     - 0.130 pJ
      - 1.38 pJ
-     - 0.160 pJ
+     - 0.164 pJ
      - 1.66 pJ
    * - Leakage a bit
      - 0.47 nW
