@@ -31,7 +31,8 @@ xtrip trip trip trip_vdd 0 rbl_detector
 
 .control
 set project_root = $ROOT
-tran 20p 42n 0 100p
+* Between the reads nothing moves, so the step may grow to 500 ps there
+tran 20p 42n 0 500p
 let cycle_vdd = v(vdd)[0]
 let cycle_half = cycle_vdd / 2
 let cycle_big = 1e308 * 10
