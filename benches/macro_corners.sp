@@ -19,6 +19,12 @@ vvss vss 0 0
 * cells held, so the run starts with gmin stepping
 .option noopiter
 
+* Trapezoidal integration takes a fifth fewer Newton iterations here than
+* gear, with the same bits and the wordline peak inside the spread that
+* reltol=5e-4 gives. The other macro decks keep gear, because trap moved
+* their lowest bitline, read energy or wordline peak by more than that.
+.option method=trap
+
 .control
 set project_root = $ROOT
 set stimulus_file = $ROOT/benches/stimulus/corners.ngs
