@@ -34,7 +34,7 @@ controller current. The runs are:
      - 9e4298b
    * - R4
      - ``.ci/run`` on a clean clone with an empty HOME (CI), which runs ``signoff run`` on both configurations
-     - c4fc419
+     - 4b121c5
    * - R5
      - ``make plots``
      - 02cc1e8 for the margin plots, the read plot rerun at 19f6804, the
@@ -256,7 +256,7 @@ conditions of the kit's compiled SRAM datasheets.
 The specification's limit is 4.0 ns at the slow corner, 1.08 V, at both
 temperature ends. A write ends later than a read, because done is delayed
 by the write chain: in the timed model's block runs at ss (R4) cycle_done
-falls 4.76 ns after the edge. The cycle time is 10 ns, the
+falls 4.85 ns after the edge. The cycle time is 10 ns, the
 specified clock. Shorter cycles were not simulated.
 
 Setup and hold times at the pins come from the routed controller's timing
@@ -328,28 +328,28 @@ flow's estimate at 100 MHz with its default switching activity (R2).
      - Controller, flow
    * - tt, 1.2 V, 27 C
      - 2.625 pJ
-     - 2.553 pJ
-     - 1.654 pJ
+     - 2.612 pJ
+     - 1.735 pJ
      -
    * - ss, 1.08 V, -20 C
      - 2.023 pJ
-     - 1.970 pJ
-     - 1.152 pJ
+     - 2.018 pJ
+     - 1.210 pJ
      -
    * - ff, 1.32 V, 100 C
      - 3.442 pJ
-     - 3.344 pJ
-     - 2.565 pJ
+     - 3.407 pJ
+     - 2.671 pJ
      -
    * - sf, 1.08 V, -20 C
      - 2.066 pJ
-     - 2.011 pJ
-     - 1.283 pJ
+     - 2.061 pJ
+     - 1.346 pJ
      -
    * - fs, 1.08 V, 100 C
      - 2.149 pJ
-     - 2.090 pJ
-     - 1.312 pJ
+     - 2.135 pJ
+     - 1.375 pJ
      -
    * - Slow library, ss, 1.08 V, 125 C
      - 2.075 pJ
@@ -442,12 +442,12 @@ mismatch models with fixed seeds.
      - ss, 1.08 V, -20 C, sample 4 of 4, schematic cell
    * - Write pulse less the mean plus 4 sigma flip time (own row)
      - at least 0 ps
-     - 1137 ps
+     - 1194 ps
      - sf, 1.08 V, -20 C, sample 2 of 4, extracted
    * - Bitline split at sae, worst sample
      - at least 80 mV
-     - 337.4 mV
-     - sf, 1.08 V, -20 C, sample 8 of 8, extracted
+     - 414.9 mV
+     - sf, 1.08 V, -20 C, sample 2 of 8, extracted
    * - Sense amplifier offset sigma, untrimmed
      - at most 12 mV
      - 5.35 mV
@@ -529,29 +529,29 @@ macro on transistors, from the CI run (R4):
      - Error
      - Limit
    * - tt
-     - 1.528 ns
-     - 1.529 ns
-     - 0.04%
+     - 1.584 ns
+     - 1.578 ns
+     - 0.36%
      - 10%
    * - ss
-     - 2.473 ns
-     - 2.472 ns
-     - 0.04%
+     - 2.562 ns
+     - 2.552 ns
+     - 0.40%
      - 10%
    * - ff
-     - 1.100 ns
-     - 1.101 ns
-     - 0.11%
-     - 10%
-   * - sf
-     - 1.964 ns
-     - 1.961 ns
+     - 1.139 ns
+     - 1.137 ns
      - 0.17%
      - 10%
+   * - sf
+     - 2.028 ns
+     - 2.020 ns
+     - 0.41%
+     - 10%
    * - fs
-     - 1.953 ns
-     - 1.951 ns
-     - 0.08%
+     - 2.028 ns
+     - 2.018 ns
+     - 0.48%
      - 10%
 
 Comparison with the kit's compiled SRAM

@@ -849,3 +849,171 @@ tt and to 202 ps at ss. Access grows by 56 ps at tt and by about 90 ps at
 ss (2.45 ns before, the CI run of commit 1f97796). Gate delays still set
 four fifths of the wordline pulse, and the wordline still falls about
 0.7 ns after done at ss, which is what the read timing step rebuilds.
+
+Run cost of the macro benches
+-----------------------------
+
+CI's simulation time is almost all transistor evaluation. In a copy of
+read_cycle's sign-off deck at tt (extracted array, commit 0e6096d, run with
+``rusage all`` after the transient), 46.0 of 53.2 s of analysis went into
+loading the matrix, that is, into evaluating the PSP103 devices, at 17.6 ms
+a Newton iteration for 8,952 equations. Factoring took 4.5 s. Before the
+analysis ngspice spends about 9 s reading the deck, because every instance
+of the kit's sg13_lv_nmos and sg13_lv_pmos expands the kit's parameter file
+(343,681 lines for the macro). A run therefore costs what its Newton
+iterations cost, and a setting can only make it cheaper by taking fewer
+steps or fewer iterations a step.
+
+In the decks with the controller three things set the step count:
+
+- ngspice lowers trtol from 7 to 1 for the whole circuit when XSPICE
+  devices are present ("Reducing trtol to 1 for xspice 'A' devices" in
+  every log), so the truncation error limits the step seven times more
+  tightly than in bitline_split and write_pulse, which have no controller.
+  These decks reject 12 to 22% of their steps (110 of 898 in read_cycle
+  and 885 of 4,009 in macro_corners at tt), against under 2% without the
+  controller (3 of 198 in bitline_split and 5 of 1,772 in write_pulse at
+  ss).
+- The step cap. Between its reads read_cycle stepped at its 100 ps cap,
+  10 points a nanosecond, while each read took about 150 points.
+- The clock edges. In macro_corners at tt each 10 ns cycle took about 147
+  points in the 3.25 ns after its rising edge, 18 around its falling edge
+  and 19 elsewhere.
+
+The operating point of a deck with the controller takes 10 s at tt and 21
+to 22 s at ss in dynamic gmin stepping.
+
+Each trial changed one setting in a copy of a sign-off deck of commit
+0e6096d and ran it in plain ngspice beside the unchanged copy, at tt and
+at ss, -20 C, without mismatch. The iteration counts are exact. The run
+times are not, because many trials shared the machine. A change was kept
+only where every figure that the bench prints stayed within the spread
+that reltol=5e-4 or a 1% longer step cap gives on the same deck. On
+read_cycle that spread is 4.4 ps (tt) and 6.4 ps (ss) in access, 0.55 and
+1.0 mV in the lowest bitline and 0.003 pJ in energy, and on macro_corners
+1.20 mV (tt) and 0.52 mV (ss) in the unselected wordline's peak. The first
+four rows were tried on the array as it was first made final, and their
+figures are those that their commits give.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Trial
+     - Bench
+     - Newton iterations, share of before
+     - Figures
+     - Kept
+   * - The 256 cell probes saved as node names instead of behavioural sources (8eabe68)
+     - read_cycle, bitline_split, macro_corners
+     - the same steps
+     - the same
+     - yes
+   * - Operating point straight to gmin stepping (``.option noopiter``, d4c0e85)
+     - read_cycle, timed_model
+     - about 100 failing iterations fewer a run
+     - the same
+     - yes
+   * - Step cap 1 ns in macro_corners and both leakage benches, 500 ps in the timed model's macro read, 100 ps in its column run (5e179a8)
+     - those benches
+     - not given
+     - within the spread above
+     - yes
+   * - Step cap 1 ns in macro_function, with the rows above (3214828)
+     - macro_function
+     - 0.87 (tt), 0.90 (ss)
+     - 512 bits, unselected wordline peak 0.002 and 0.07 mV apart
+     - yes
+   * - trtol held at 7, 4 or 2 for the XSPICE devices (``xtrtol``)
+     - read_cycle
+     - 0.74, 0.79, 0.88 (tt)
+     - access 33, 17 and 6.1 ps later at tt, 61, 31 and 8.1 ps at ss
+     - no
+   * - chgtol=1e-13
+     - read_cycle
+     - 0.71 (tt), 0.69 (ss)
+     - access 35 and 86 ps later
+     - no
+   * - vntol=1e-5, or itl4 at 20 or 40
+     - read_cycle
+     - 1.00
+     - the same
+     - no, nothing saved
+   * - Step cap 200 ps, 500 ps or 1 ns instead of 100 ps
+     - read_cycle
+     - 0.89, 0.82, 0.78 (tt)
+     - at 500 ps access within 0.4 ps, lowest bitline within 0.7 mV and energy within 0.0012 pJ at both corners; at 1 ns access_skew_pct 0.043 points lower at tt, where reltol=5e-4 moves it 0.005
+     - 500 ps
+   * - Trapezoidal integration
+     - read_cycle
+     - 0.90 (tt), 0.83 (ss)
+     - access 1.0 and 6.3 ps earlier, lowest bitline 1.8 and 2.3 mV higher
+     - no
+   * - Trapezoidal integration
+     - macro_corners
+     - 0.80 (tt), 0.75 (ss)
+     - 128 bits, unselected wordline peak 1.17 mV (tt) and 0.30 mV (ss) higher, where reltol=5e-4 moves it 1.20 and 0.52 mV higher
+     - yes
+   * - Trapezoidal integration
+     - macro_function
+     - 0.80 (tt), 0.75 (ss)
+     - 512 bits, unselected wordline peak 1.06 mV (tt) and 0.15 mV (ss) higher, where reltol=5e-4 moves it 0.46 and 0.29 mV
+     - no
+   * - Trapezoidal integration
+     - timed_model
+     - not counted, about 0.9 of the run time
+     - macro read energy 0.0038 pJ higher at tt, where reltol=5e-4 moves it 0.0001 pJ
+     - no
+   * - The clock's falling edge without its mid-rail point
+     - read_cycle, macro_corners
+     - 1.00, 0.99 (tt)
+     - the same
+     - no, nothing saved
+   * - The idle state file and ``uic`` instead of the operating point
+     - read_cycle
+     - 0.95 (tt) and 0.83 (ss) of the analysis time
+     - edges within 0.5 ps, but idle current 0.250 against 0.023 uA at tt and 0.206 against 0.0011 uA at ss
+     - no
+   * - The idle state as nodesets for the operating point
+     - read_cycle
+     - 116 against 211 iterations outside the transient at ss, with gmin stepping as long as before
+     - the same
+     - no, nothing saved
+   * - Step cap 100, 200 or 500 ps instead of 50 ps
+     - write_pulse (ss, sample 1)
+     - 0.77, 0.71, 0.68
+     - shortest pulse 43, 61 and 61 ps longer, where reltol=5e-4 moves it 0.6 ps
+     - no
+   * - trtol=1 with caps of 50, 200 or 500 ps
+     - write_pulse (ss, sample 1)
+     - 1.47, 1.38, 1.34
+     - shortest pulse 15 ps shorter at every cap
+     - no
+   * - Trapezoidal integration
+     - write_pulse and bitline_split (ss, sample 1)
+     - 1.01, 0.99
+     - shortest pulse 24 ps shorter
+     - no
+   * - Step cap 100 or 200 ps instead of 50 ps
+     - bitline_split (ss, sample 1)
+     - 0.87, 0.84
+     - lowest bitline 4.0 and 4.2 mV lower, where reltol=5e-4 moves it 0.5 mV
+     - no
+   * - Step cap 5, 10 or 20 ps instead of the 1 ps that tstep sets
+     - the timed model's controller stage
+     - 0.23, 0.13, 0.08 (tt)
+     - stage 0.96, 3.6 and 10.9 ps longer at tt (0.96, 3.5 and 4.5 ps with trtol=1), where reltol=5e-4 moves it 0.004 ps
+     - no
+
+In the CI run of commit 4b121c5, which has the two kept changes, trap
+left every corner of macro_corners at 128 bits and moved the unselected
+wordline's peak against the CI run of 0e6096d by +1.18 mV at tt, +0.30 mV
+at ss, +0.16 mV at ff, +0.17 mV at sf, +1.83 mV at fs and -0.36 mV at tt,
+0.9 V. The spread of reltol=5e-4 was measured at tt and ss only. The
+simulation total came out at 95.1 minutes against 116.5 for 1f97796 and
+104.5 for 0e6096d, three CI runs one after the other on the same 8 cores
+(README, Run time). That is 0.82 of 1f97796's total, short of the aim of
+0.7. What is left is device evaluation at the accuracy that every other
+trial above moved: the decks' steps are set by the truncation error or by
+their caps, and each looser setting shifted an edge or a level by more
+than the spread. The parse of the kit's device wrapper, about 9 s in each
+of the 70 runs that hold the whole array, is the kit's and was not changed.

@@ -292,7 +292,9 @@ fix, the last column says so.
        limit, each trial recorded, and the simulation total compared with
        1f97796's on the same machine.
      - The simulation total that scripts/run_times.py prints at the end of
-       CI, recorded for both commits in the README.
+       CI, recorded for both commits in the README: 95.1 against 116.5
+       minutes on the same 8 cores (0.82, short of the 0.7 aim), with each
+       trial in the design notes (Run cost of the macro benches).
    * - The function benches exercise one kind of access, and no
        transistor run can fail a setup or hold figure.
      - Medium

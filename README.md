@@ -55,45 +55,50 @@ when the cycle is done. Everything from the launch to dout is transistors.
 The macro's datasheet, for a chip integrator, is [doc/datasheet.rst](doc/datasheet.rst).
 
 All figures below come from one CI run: `.ci/run` on a clean clone of
-commit c4fc419 with an empty HOME, started 2026-12-25 19:07 UTC. The
-macro benches simulate the drawn array as extracted by Magic
-(capacitance only) under the schematic periphery, with the controller in
-d_cosim. The cell, sense-amplifier and offset benches simulate those
-blocks' schematics, which carry no wiring beyond the kit's junctions. The
-model row compares the timed model with one transistor read at each
-corner, and the controller rows come from Icarus and the stock flow.
+commit 4b121c5 with an empty HOME, started 2026-12-26 12:49 UTC on this
+machine's 8 cores with nothing else running. The macro benches simulate
+the drawn array as extracted by Magic (capacitance only) under the
+schematic periphery, with the controller in d_cosim. The cell,
+sense-amplifier and offset benches simulate those blocks' schematics,
+which carry no wiring beyond the kit's junctions. The model row compares
+the timed model with one transistor read at each corner, and the
+controller rows come from Icarus and the stock flow.
 
 | Row | Limit | Result | Worst corner | Source |
 |---|---|---|---|---|
-| Read access, clock edge to valid data | at most 4.0 ns | 2.45 ns | ss, 1.08 V, -20 C | extracted array |
+| Read access, clock edge to valid data | at most 4.0 ns | 2.54 ns | ss, 1.08 V, 100 C | extracted array |
 | Read SNM, mean minus 4 sigma | at least 50 mV | 114.6 mV | ff, 1.08 V, 100 C, sample 4 | schematic cell |
 | Write margin, mean minus 4 sigma | at least 100 mV | 215.2 mV | ss, 1.08 V, -20 C, sample 4 | schematic cell |
-| Bitline split at sae, worst sample | at least 80 mV | 337.4 mV | sf, 1.08 V, -20 C, sample 8 | extracted array |
+| Bitline split at sae, worst sample | at least 80 mV | 414.9 mV | sf, 1.08 V, -20 C, sample 2 | extracted array |
 | Sense-amplifier offset sigma | at most 12 mV | 5.35 mV | ff, 20 samples | schematic amplifier |
 | Array standby leakage | at most 5 uA | 0.74 uA | ff, 1.32 V, 100 C | extracted array, in both configurations |
-| Read energy per access | at most 4 pJ | 2.56 pJ | tt, 1.2 V, 27 C | extracted array |
+| Read energy per access | at most 4 pJ | 2.63 pJ | tt, 1.2 V, 27 C | extracted array |
 | All 16 words, checkerboard and inverse | 512 bits | 512 | tt | extracted array |
 | Words 0, 5, 10 and 15 at every corner | 128 bits | 128 | all five corners | extracted array |
 | Stretch: words 0, 5, 10 and 15 at 0.9 V | 128 bits | 128 | tt, 0.9 V | extracted array |
-| Timed model against transistors, read access | at most 10% | 0.17% | sf | model and extracted array |
+| Timed model against transistors, read access | at most 10% | 0.48% | fs | model and extracted array |
 | Controller bench, failures | 0 | 0 | | RTL and model in Icarus |
 | Controller reset, unknown output bits | 0 | 0 | | RTL in Icarus |
 | Controller routing violations | 0 | 0 | | stock flow |
 | Controller slack, slow library, 5% derate | at least 0 ns | 0.163 ns | setup | stock flow |
 | Controller slack, fast library, 5% derate | at least 0 ns | 0.195 ns | hold | stock flow |
-| Write pulse less mean plus 4 sigma flip time (own row) | at least 0 ps | 1137 ps | sf, 1.08 V, -20 C, sample 2 | extracted array |
-| Rise and fall access apart (own row) | at most 15% | 3.71% | ss, 1.08 V, 100 C | extracted array |
+| Write pulse less mean plus 4 sigma flip time (own row) | at least 0 ps | 1194 ps | sf, 1.08 V, -20 C, sample 2 | extracted array |
+| Rise and fall access apart (own row) | at most 15% | 3.58% | ss, 1.08 V, 100 C | extracted array |
 
-The same run gave read access of 2.45 ns at ss, 100 C. All four planted
-faults were caught: the cell's pull-down and access widths swapped took
-the read SNM to -12.2 mV at ff, 100 C; rbl without its via failed lvs;
-the address register loading while ce is low gave 2924 failures in
-controller_bench; and sae and cycle_done swapped at the timing block's
-instance in sram_periphery moved the transistor access by 30 to 34%
-while the model stayed put, so model_agreement failed at every corner.
-The tests printed 187 passed, 0 failed. The verdicts were
-`SIGNOFF PASS` for both configurations. signoff/pending then still
-listed the datasheet, which is written since, and it now holds no row.
+The same run gave read access of 2.54 ns at ss, -20 C too (2.5415
+against 2.5425 ns at 100 C). All four planted faults were caught: the
+cell's pull-down and access widths swapped took the read SNM to -12.2 mV
+at ff, 100 C; rbl without its via failed lvs; the address register
+loading while ce is low gave 2924 failures in controller_bench; and sae
+and cycle_done swapped at the timing block's instance in sram_periphery
+put the transistor access 29.1 to 32.7% away from the model, so
+model_agreement failed at every corner. The tests printed 214 passed, 0
+failed. The verdicts were `SIGNOFF PASS` for both configurations. The
+clone had no copy of the locked limits beside it, so signoff's lock check
+read N/A there, and `signoff lock` in the project's checkout passes.
+signoff/pending holds two items that no row judges yet, the circuit fault
+that must move a figure of the model and the column slice with its locked
+row.
 
 ### Run time
 
@@ -103,34 +108,44 @@ its log (printed by scripts/run_times.py at the end of CI):
 
 | Configuration | Bench | Runs | Mean a run | Longest run |
 |---|---|---|---|---|
-| sram16x16 | macro_function | 1 | 1738 s | 1738 s |
-| sram16x16 | macro_corners | 6 | 544 s | 603 s |
-| sram16x16 | write_pulse | 8 | 185 s | 223 s |
-| sram16x16 | timed_model | 5 | 182 s | 214 s |
-| sram16x16 | timed_model, fault rerun | 5 | 158 s | 178 s |
-| sram16x16 | read_cycle | 3 | 158 s | 161 s |
-| sram16x16 | controller_flow | 1 | 118 s | 118 s |
-| sram16x16 | standby_leakage | 1 | 58 s | 58 s |
-| sram16x16 | bitline_split | 40 | 34 s | 42 s |
-| sram16x16 | write_margin | 4 | 23 s | 30 s |
-| sram16x16 | read_snm | 40 | 12 s | 18 s |
-| sram16x16 | read_snm, fault rerun | 40 | 9 s | 13 s |
-| sram16x16 | sa_offset | 100 | 3 s | 4 s |
-| sram16x16 | controller_bench, controller_reset, and the bench's fault rerun | 1 each | 1 s or less | 1 s |
-| sram_array | standby_leakage | 1 | 43 s | 43 s |
+| sram16x16 | macro_function | 1 | 1009 s | 1009 s |
+| sram16x16 | macro_corners | 6 | 200 s | 216 s |
+| sram16x16 | write_pulse | 8 | 118 s | 131 s |
+| sram16x16 | timed_model | 5 | 87 s | 105 s |
+| sram16x16 | timed_model, fault rerun | 5 | 86 s | 96 s |
+| sram16x16 | controller_flow | 1 | 72 s | 72 s |
+| sram16x16 | read_cycle | 3 | 61 s | 72 s |
+| sram16x16 | bitline_split | 40 | 19 s | 24 s |
+| sram16x16 | standby_leakage | 1 | 16 s | 16 s |
+| sram16x16 | write_margin | 4 | 10 s | 11 s |
+| sram16x16 | read_snm | 40 | 6 s | 7 s |
+| sram16x16 | read_snm, fault rerun | 40 | 6 s | 8 s |
+| sram16x16 | sa_offset | 100 | 2 s | 2 s |
+| sram16x16 | controller_bench, controller_reset, and the bench's fault rerun | 1 each | 0 s | 0 s |
+| sram_array | standby_leakage | 1 | 11 s | 11 s |
 
-The simulation runs add up to 190 minutes. `make check` took
-45.4 minutes, and the whole CI run 45 minutes by its own clock. The
+The simulation runs add up to 95 minutes. `make check` took
+26.8 minutes, and the whole CI run 26 minutes by its own clock. The
 largest process peaked at 591 MB resident (GNU time over `make check`,
-which reports the largest single descendant).
+which reports the largest single descendant). macro_function, one run of
+64 cycles on a single core, sets the wall time. The job counts follow
+`nproc`.
 
-The run missed the 30-minute aim. macro_function, one run of 64 cycles
-on a single core, takes about 28 minutes on the extracted array, and
-signoff reruns the faults' rows only after every row has run, which adds
-the periphery fault's five timed_model runs (about 3 minutes each, side
-by side) and the read SNM reruns. On 2 cores the simulation runs alone
-would take about 90 minutes of wall time, but that has not been run here.
-The job counts follow `nproc`.
+The same CI was run on clean clones of two earlier commits just before,
+one after the other on the same machine, with nothing else running. The
+simulation total is the sum over every run that scripts/run_times.py
+times, here in seconds from the same file times:
+
+| Commit | What it is | Simulation total | CI run |
+|---|---|---|---|
+| 1f97796 | the finished macro on the first drawn array | 116.5 min (6,988 s) | 31.7 min |
+| 0e6096d | the final array, the previous landing | 104.5 min (6,272 s) | 27.5 min |
+| 4b121c5 | read_cycle's 500 ps step cap and trapezoidal integration in macro_corners | 95.1 min (5,704 s) | 26.9 min |
+
+The total is 0.82 of 1f97796's and 0.91 of the previous landing's. The
+aim was 0.7 of 1f97796's and is not reached. The trials behind these
+settings, and why the others did not stay, are in doc/design_notes.rst
+(Run cost of the macro benches).
 
 ### Schematic against extracted array
 
@@ -238,27 +253,27 @@ Edges are in ns after the clock edge.
 
 | Corner | Model access | Macro access | Error | Model launch, wordline, sae | Macro launch, wordline, sae | Model read energy | Macro read energy | Model write energy |
 |---|---|---|---|---|---|---|---|---|
-| tt | 1.528 ns | 1.529 ns | 0.04% | 0.474, 0.950, 1.241 | 0.474, 0.950, 1.241 | 2.553 pJ | 2.550 pJ | 1.654 pJ |
-| ss | 2.473 ns | 2.472 ns | 0.04% | 0.747, 1.516, 1.982 | 0.745, 1.515, 1.981 | 1.970 pJ | 1.966 pJ | 1.152 pJ |
-| ff | 1.100 ns | 1.101 ns | 0.11% | 0.341, 0.684, 0.903 | 0.342, 0.684, 0.904 | 3.344 pJ | 3.347 pJ | 2.565 pJ |
-| sf | 1.964 ns | 1.961 ns | 0.17% | 0.590, 1.214, 1.598 | 0.587, 1.211, 1.595 | 2.011 pJ | 2.008 pJ | 1.283 pJ |
-| fs | 1.953 ns | 1.951 ns | 0.08% | 0.598, 1.210, 1.579 | 0.596, 1.207, 1.577 | 2.090 pJ | 2.086 pJ | 1.312 pJ |
+| tt | 1.584 ns | 1.578 ns | 0.36% | 0.474, 0.953, 1.302 | 0.474, 0.949, 1.296 | 2.612 pJ | 2.604 pJ | 1.735 pJ |
+| ss | 2.562 ns | 2.552 ns | 0.40% | 0.747, 1.520, 2.078 | 0.746, 1.513, 2.068 | 2.018 pJ | 2.015 pJ | 1.210 pJ |
+| ff | 1.139 ns | 1.137 ns | 0.17% | 0.341, 0.686, 0.946 | 0.342, 0.684, 0.944 | 3.407 pJ | 3.402 pJ | 2.671 pJ |
+| sf | 2.028 ns | 2.020 ns | 0.41% | 0.590, 1.216, 1.668 | 0.586, 1.209, 1.660 | 2.061 pJ | 2.056 pJ | 1.346 pJ |
+| fs | 2.028 ns | 2.018 ns | 0.48% | 0.598, 1.213, 1.660 | 0.596, 1.206, 1.651 | 2.135 pJ | 2.129 pJ | 1.375 pJ |
 
-In the macro read, rwl rises about 30 ps (tt) to 40 ps (ss) ahead of the
-selected wordline, the replica's four cells take rbl to the detector's
-trip, and sae then rises over 141 ps (tt) to 200 ps (ss) from 10 to 90%
-into its 16 amplifiers and latches. The block runs reproduce that edge
-(140 and 200 ps). The falling dout bits come last, 52 ps after the rising
-ones at tt and 84 ps at ss, so they set SAE_TO_DOUT_NS. These edges were
-read from the waveforms of a timed_model run at commit a028803, before the
-routed controller's stage replaced its stand-in, which moves launch and
-nothing after it.
+On the final array rwl rises within about 1 ps of the selected wordline
+(read_cycle in the CI run above: 0.951 against 0.952 ns at tt and 1.513
+against 1.514 ns at ss, -20 C). On the array before it was made final,
+read from the waveforms of a timed_model run at commit a028803, sae rose
+over 141 ps (tt) to 200 ps (ss) from 10 to 90% into its 16 amplifiers and
+latches, the block runs reproduced that edge (140 and 200 ps), and the
+falling dout bits came last, 52 ps after the rising ones at tt and 84 ps
+at ss, so they set SAE_TO_DOUT_NS.
 
 The planted fault periphery_timing_slip swaps sae and cycle_done in the
 port list of the timing block's instance in sram_periphery, which hangs
 the 16 sense amplifiers and output latches on the small cycle_done
-inverter. In the CI run the macro read then took 2.260 ns at tt, 3.736 ns at ss, 1.573 ns at ff, 2.843 ns at sf and 2.896 ns at fs while
-the model did not move, and model_agreement failed at all five corners.
+inverter. In the CI run the macro read then took 2.305 ns at tt, 3.806 ns
+at ss, 1.606 ns at ff, 2.899 ns at sf and 2.954 ns at fs while the model
+did not move, and model_agreement failed at all five corners.
 
 ## Getting started
 
