@@ -1004,6 +1004,12 @@ figures are those that their commits give.
      - stage 0.96, 3.6 and 10.9 ps longer at tt (0.96, 3.5 and 4.5 ps with trtol=1), where reltol=5e-4 moves it 0.004 ps
      - no
 
+Copies of macro_corners at ss, -20 C with gear and with trap were plotted
+over each other from 110 to 146 ns, two writes and a read (clk, launch,
+cycle_done, wl0, wl5, rwl, rbl, bl0, blb0, done, sae and dout0). Every
+edge lies on its twin. Trap leaves a ringing of about 10 uV on the held
+dout0 after a write ends, where gear shows a single 20 uV step.
+
 In the CI run of commit 4b121c5, which has the two kept changes, trap
 left every corner of macro_corners at 128 bits and moved the unselected
 wordline's peak against the CI run of 0e6096d by +1.18 mV at tt, +0.30 mV
