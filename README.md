@@ -147,6 +147,16 @@ aim was 0.7 of 1f97796's and is not reached. The trials behind these
 settings, and why the others did not stay, are in doc/design_notes.rst
 (Run cost of the macro benches).
 
+On 2 cores, `HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` on a clean
+clone of commit 1d48a8d (the benches of 4b121c5 with the documents of its
+run), with the locked limits beside it, started 2026-12-26 13:23 UTC and
+passed in 51.4 minutes (3,083 s). The other six cores were idle but for
+two single-core ngspice runs that ended in its first three minutes,
+during the build. Its simulation total was 103.2 minutes, more than on 8
+cores, because signoff gives the faults' reruns three jobs there, so
+they ran three at a time on two cores (the periphery fault's timed_model
+reruns took 153 s each against 86 s).
+
 ### Schematic against extracted array
 
 `make compare` runs read_cycle and bitline_split (no mismatch) on the
