@@ -153,9 +153,9 @@ run), with the locked limits beside it, started 2026-12-26 13:23 UTC and
 passed in 51.4 minutes (3,083 s). The other six cores were idle but for
 two single-core ngspice runs that ended in its first three minutes,
 during the build. Its simulation total was 103.2 minutes, more than on 8
-cores, because signoff gives the faults' reruns three jobs there, so
-they ran three at a time on two cores (the periphery fault's timed_model
-reruns took 153 s each against 86 s).
+cores, because the faults' reruns ran four at a time on the two cores,
+as the runs' file times show (the periphery fault's timed_model reruns
+took 153 s each against 86 s).
 
 ### Schematic against extracted array
 
