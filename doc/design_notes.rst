@@ -885,7 +885,8 @@ to 22 s at ss in dynamic gmin stepping.
 
 Each trial changed one setting in a copy of a sign-off deck of commit
 0e6096d and ran it in plain ngspice beside the unchanged copy, at tt and
-at ss, -20 C, without mismatch. The iteration counts are exact. The run
+at ss, -20 C, without mismatch. The timed model's trials ran through
+``signoff sim`` in copies of the project with the setting in its decks. The iteration counts are exact. The run
 times are not, because many trials shared the machine. A change was kept
 only where every figure that the bench prints stayed within the spread
 that reltol=5e-4 or a 1% longer step cap gives on the same deck. On
