@@ -1008,8 +1008,9 @@ figures are those that their commits give.
 Copies of macro_corners at ss, -20 C with gear and with trap were plotted
 over each other from 110 to 146 ns, two writes and a read (clk, launch,
 cycle_done, wl0, wl5, rwl, rbl, bl0, blb0, done, sae and dout0). Every
-edge lies on its twin. Trap leaves a ringing of about 10 uV on the held
-dout0 after a write ends, where gear shows a single 20 uV step.
+edge lies on its twin. On the held dout0 a write's end kicks a spike of
+about 20 uV with gear and 24 uV with trap, which then rings by a few
+microvolts for some 0.3 ns where gear settles at once.
 
 In the CI run of commit 4b121c5, which has the two kept changes, trap
 left every corner of macro_corners at 128 bits and moved the unselected
