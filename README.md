@@ -142,8 +142,11 @@ times, here in seconds from the same file times:
 | 0e6096d | the final array, the previous landing | 104.5 min (6,272 s) | 27.5 min |
 | 4b121c5 | read_cycle's 500 ps step cap and trapezoidal integration in macro_corners | 95.1 min (5,704 s) | 26.9 min |
 
-The total is 0.82 of 1f97796's and 0.91 of the previous landing's. The
-aim was 0.7 of 1f97796's and is not reached. The trials behind these
+The total is 0.82 of 1f97796's and 0.91 of the previous landing's. A
+later CI run of the same benches on the same 8 cores (clean clone of
+8aff245, which changes only documents) totalled 100 minutes, so the
+machine spreads by about 5% from run to run, half the margin to the
+previous landing. The aim was 0.7 of 1f97796's and is not reached. The trials behind these
 settings, and why the others did not stay, are in doc/design_notes.rst
 (Run cost of the macro benches).
 
