@@ -1,31 +1,31 @@
 * Periphery of the 16 x 16 macro: decoder, row drivers, column circuits and timing
 .subckt sram_periphery launch we_l addr_l0 addr_l1 addr_l2 addr_l3 din_l0 din_l1 din_l2 din_l3 din_l4 din_l5 din_l6 din_l7 din_l8 din_l9 din_l10 din_l11 din_l12 din_l13 din_l14 din_l15 cycle_done dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 rwl bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15 blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15 rbl vdd vss
 * timing
-xtiming launch we_l rbl wlen pre_b sae wden cycle_done vdd vss replica_timing
+xtiming launch we_l rbl wlen row_stop_b pre_b sae wden cycle_done vdd vss replica_timing
 
 * address predecoder
 xpredecoder addr_l0 addr_l1 addr_l2 addr_l3 p0_0 p0_1 p0_2 p0_3 p1_0 p1_1 p1_2 p1_3 vdd vss predecoder
 
 * row drivers, row r on p0 (r mod 4) and p1 (r div 4)
-xrow0 p0_0 p1_0 wlen wl0 vdd vss wl_driver
-xrow1 p0_1 p1_0 wlen wl1 vdd vss wl_driver
-xrow2 p0_2 p1_0 wlen wl2 vdd vss wl_driver
-xrow3 p0_3 p1_0 wlen wl3 vdd vss wl_driver
-xrow4 p0_0 p1_1 wlen wl4 vdd vss wl_driver
-xrow5 p0_1 p1_1 wlen wl5 vdd vss wl_driver
-xrow6 p0_2 p1_1 wlen wl6 vdd vss wl_driver
-xrow7 p0_3 p1_1 wlen wl7 vdd vss wl_driver
-xrow8 p0_0 p1_2 wlen wl8 vdd vss wl_driver
-xrow9 p0_1 p1_2 wlen wl9 vdd vss wl_driver
-xrow10 p0_2 p1_2 wlen wl10 vdd vss wl_driver
-xrow11 p0_3 p1_2 wlen wl11 vdd vss wl_driver
-xrow12 p0_0 p1_3 wlen wl12 vdd vss wl_driver
-xrow13 p0_1 p1_3 wlen wl13 vdd vss wl_driver
-xrow14 p0_2 p1_3 wlen wl14 vdd vss wl_driver
-xrow15 p0_3 p1_3 wlen wl15 vdd vss wl_driver
+xrow0 p0_0 p1_0 wlen row_stop_b wl0 vdd vss wl_driver
+xrow1 p0_1 p1_0 wlen row_stop_b wl1 vdd vss wl_driver
+xrow2 p0_2 p1_0 wlen row_stop_b wl2 vdd vss wl_driver
+xrow3 p0_3 p1_0 wlen row_stop_b wl3 vdd vss wl_driver
+xrow4 p0_0 p1_1 wlen row_stop_b wl4 vdd vss wl_driver
+xrow5 p0_1 p1_1 wlen row_stop_b wl5 vdd vss wl_driver
+xrow6 p0_2 p1_1 wlen row_stop_b wl6 vdd vss wl_driver
+xrow7 p0_3 p1_1 wlen row_stop_b wl7 vdd vss wl_driver
+xrow8 p0_0 p1_2 wlen row_stop_b wl8 vdd vss wl_driver
+xrow9 p0_1 p1_2 wlen row_stop_b wl9 vdd vss wl_driver
+xrow10 p0_2 p1_2 wlen row_stop_b wl10 vdd vss wl_driver
+xrow11 p0_3 p1_2 wlen row_stop_b wl11 vdd vss wl_driver
+xrow12 p0_0 p1_3 wlen row_stop_b wl12 vdd vss wl_driver
+xrow13 p0_1 p1_3 wlen row_stop_b wl13 vdd vss wl_driver
+xrow14 p0_2 p1_3 wlen row_stop_b wl14 vdd vss wl_driver
+xrow15 p0_3 p1_3 wlen row_stop_b wl15 vdd vss wl_driver
 * The replica row has both predecoded inputs high, so rwl follows wlen
 * through the same gate and driver as every data row.
-xrowrep vdd vdd wlen rwl vdd vss wl_driver
+xrowrep vdd vdd wlen row_stop_b rwl vdd vss wl_driver
 
 * columns
 xpre0 bl0 blb0 pre_b vdd precharge
@@ -138,6 +138,7 @@ cpre_b pre_b vss 9f
 csae sae vss 9f
 cwden wden vss 9f
 cwlen wlen vss 6f
+crow_stop row_stop_b vss 6f
 * controller to the macro's edge, 20 um
 claunch launch vss 4f
 .ends sram_periphery

@@ -15,25 +15,25 @@ vvss vss 0 0
 .include $ROOT/benches/stimulus/model_timing.inc
 
 * timing, decoder and row drivers
-xtiming launch we_l rbl wlen pre_b sae wden cycle_done vdd vss replica_timing
+xtiming launch we_l rbl wlen row_stop_b pre_b sae wden cycle_done vdd vss replica_timing
 xpredecoder addr_l0 addr_l1 addr_l2 addr_l3 p0_0 p0_1 p0_2 p0_3 p1_0 p1_1 p1_2 p1_3 vdd vss predecoder
-xrow0 p0_0 p1_0 wlen wl0 vdd vss wl_driver
-xrow1 p0_1 p1_0 wlen wl1 vdd vss wl_driver
-xrow2 p0_2 p1_0 wlen wl2 vdd vss wl_driver
-xrow3 p0_3 p1_0 wlen wl3 vdd vss wl_driver
-xrow4 p0_0 p1_1 wlen wl4 vdd vss wl_driver
-xrow5 p0_1 p1_1 wlen wl5 vdd vss wl_driver
-xrow6 p0_2 p1_1 wlen wl6 vdd vss wl_driver
-xrow7 p0_3 p1_1 wlen wl7 vdd vss wl_driver
-xrow8 p0_0 p1_2 wlen wl8 vdd vss wl_driver
-xrow9 p0_1 p1_2 wlen wl9 vdd vss wl_driver
-xrow10 p0_2 p1_2 wlen wl10 vdd vss wl_driver
-xrow11 p0_3 p1_2 wlen wl11 vdd vss wl_driver
-xrow12 p0_0 p1_3 wlen wl12 vdd vss wl_driver
-xrow13 p0_1 p1_3 wlen wl13 vdd vss wl_driver
-xrow14 p0_2 p1_3 wlen wl14 vdd vss wl_driver
-xrow15 p0_3 p1_3 wlen wl15 vdd vss wl_driver
-xrowrep vdd vdd wlen rwl vdd vss wl_driver
+xrow0 p0_0 p1_0 wlen row_stop_b wl0 vdd vss wl_driver
+xrow1 p0_1 p1_0 wlen row_stop_b wl1 vdd vss wl_driver
+xrow2 p0_2 p1_0 wlen row_stop_b wl2 vdd vss wl_driver
+xrow3 p0_3 p1_0 wlen row_stop_b wl3 vdd vss wl_driver
+xrow4 p0_0 p1_1 wlen row_stop_b wl4 vdd vss wl_driver
+xrow5 p0_1 p1_1 wlen row_stop_b wl5 vdd vss wl_driver
+xrow6 p0_2 p1_1 wlen row_stop_b wl6 vdd vss wl_driver
+xrow7 p0_3 p1_1 wlen row_stop_b wl7 vdd vss wl_driver
+xrow8 p0_0 p1_2 wlen row_stop_b wl8 vdd vss wl_driver
+xrow9 p0_1 p1_2 wlen row_stop_b wl9 vdd vss wl_driver
+xrow10 p0_2 p1_2 wlen row_stop_b wl10 vdd vss wl_driver
+xrow11 p0_3 p1_2 wlen row_stop_b wl11 vdd vss wl_driver
+xrow12 p0_0 p1_3 wlen row_stop_b wl12 vdd vss wl_driver
+xrow13 p0_1 p1_3 wlen row_stop_b wl13 vdd vss wl_driver
+xrow14 p0_2 p1_3 wlen row_stop_b wl14 vdd vss wl_driver
+xrow15 p0_3 p1_3 wlen row_stop_b wl15 vdd vss wl_driver
+xrowrep vdd vdd wlen row_stop_b rwl vdd vss wl_driver
 
 * Drawn array, cut from its extraction: row 0 on its wordline and bitlines,
 * and the replica column with its own wordline
@@ -82,6 +82,7 @@ cpre_b pre_b vss 9f
 csae sae vss 9f
 cwden wden vss 9f
 cwlen wlen vss 6f
+crow_stop row_stop_b vss 6f
 claunch launch vss 4f
 
 * every output latch holding dout low
