@@ -29,10 +29,14 @@ cbl bl 0 13f
 cblb blb 0 13f
 xpre bl blb pre_b vdd precharge
 
-* Amplifier and output latch inputs
+* Amplifier and its output latch
 xdut bl blb sae sa sab vdd 0 sense_amp
-csa sa 0 2f
-csab sab 0 2f
+xlatch sa sab sae dout vdd 0 dout_latch
+cdout dout 0 10f
+
+* The latch's keepers have a metastable operating point between the rails,
+* so the operating point is steered to a held 0 as after a read.
+.nodeset v(xlatch.hold)=0 v(xlatch.hold_b)={vdd}
 
 * KLU breaks .noise, so this deck goes back to the sparse solver
 .options sparse

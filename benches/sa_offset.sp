@@ -2,19 +2,20 @@
 
 .param split = 0
 
-* Supply and controls
+* Supply and controls, precharge off
 vdd vdd 0 {vdd}
-vpre pre_drive 0 pulse(0 {vdd} 0.4n 50p 50p 10n)
+vpre pre_drive 0 {vdd}
 rpre pre_drive pre_b 500
-vsae sae_drive 0 pulse(0 {vdd} 1.6n 100p 100p 10n)
+vsae sae_drive 0 pulse(0 {vdd} 0.1n 100p 100p 10n)
 rsae sae_drive sae 500
 
 * Bitline split
 * Each bitline is pulled to its level through 500 Ohm rather than discharged
 * for a set time, so the split does not depend on the bitline capacitance.
-* The sense nodes settle to within 1 uV of a 64 mV split before sae rises.
-vbl bl_drive 0 pwl(0 {vdd} 0.5n {vdd} 0.7n {vdd - max(0, -split)})
-vblb blb_drive 0 pwl(0 {vdd} 0.5n {vdd} 0.7n {vdd - max(0, split)})
+* The levels hold from the operating point on, so the sense nodes carry the
+* whole split, settled, when sae starts to rise.
+vbl bl_drive 0 {vdd - max(0, -split)}
+vblb blb_drive 0 {vdd - max(0, split)}
 rbl bl_drive bl 500
 rblb blb_drive blb 500
 
@@ -25,12 +26,22 @@ cbl bl 0 13f
 cblb blb 0 13f
 xpre bl blb pre_b vdd precharge
 
-* Amplifier and output latch inputs
+* Amplifier and its output latch
 xdut bl blb sae sa sab vdd 0 sense_amp
-csa sa 0 2f
-csab sab 0 2f
+xlatch sa sab sae dout vdd 0 dout_latch
+cdout dout 0 10f
 
-.tran 5p 3.8n
+* The latch's keepers have a metastable operating point between the rails,
+* so the operating point is steered to a held 0 as after a read. Every
+* sample starts from the same held value, because the held value moves the
+* offset of all samples alike.
+.nodeset v(xlatch.hold)=0 v(xlatch.hold_b)={vdd}
+
+* The search resolves 0.125 mV, far below what the step control watches at
+* reltol 1e-3, so the step is capped. 10 ps gave the offsets of a 5 ps step
+* to within one search step in 35 of 40 samples at tt and ss, where 20 ps
+* pulled them towards zero.
+.tran 10p 2.3n
 
 .control
 set offset_param = split

@@ -21,30 +21,31 @@ xarray wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 rwl
 .include $ROOT/benches/state/cells_probe.inc
 .save i(vvss_array) i(vvdd_array)
 
-* idle inputs, launch low
-vlaunch launch_source 0 0
-rlaunch launch_source launch 2.7k
-vwe we_l 0 0
-vaddr0 addr_l0 0 0
-vaddr1 addr_l1 0 0
-vaddr2 addr_l2 0 0
-vaddr3 addr_l3 0 0
-vdin0 din_l0 0 0
-vdin1 din_l1 0 0
-vdin2 din_l2 0 0
-vdin3 din_l3 0 0
-vdin4 din_l4 0 0
-vdin5 din_l5 0 0
-vdin6 din_l6 0 0
-vdin7 din_l7 0 0
-vdin8 din_l8 0 0
-vdin9 din_l9 0 0
-vdin10 din_l10 0 0
-vdin11 din_l11 0 0
-vdin12 din_l12 0 0
-vdin13 din_l13 0 0
-vdin14 din_l14 0 0
-vdin15 din_l15 0 0
+* Idle inputs, all low, each through the controller's typical output
+* resistance as in bitline_split
+vidle idle 0 0
+rlaunch idle launch 2.7k
+rwe idle we_l 2.7k
+raddr0 idle addr_l0 2.7k
+raddr1 idle addr_l1 2.7k
+raddr2 idle addr_l2 2.7k
+raddr3 idle addr_l3 2.7k
+rdin0 idle din_l0 2.7k
+rdin1 idle din_l1 2.7k
+rdin2 idle din_l2 2.7k
+rdin3 idle din_l3 2.7k
+rdin4 idle din_l4 2.7k
+rdin5 idle din_l5 2.7k
+rdin6 idle din_l6 2.7k
+rdin7 idle din_l7 2.7k
+rdin8 idle din_l8 2.7k
+rdin9 idle din_l9 2.7k
+rdin10 idle din_l10 2.7k
+rdin11 idle din_l11 2.7k
+rdin12 idle din_l12 2.7k
+rdin13 idle din_l13 2.7k
+rdin14 idle din_l14 2.7k
+rdin15 idle din_l15 2.7k
 
 * Plain Newton does not find the operating point of the whole macro with its
 * cells held, so the run starts with gmin stepping
