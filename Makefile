@@ -81,7 +81,7 @@ signoff: $(CTRL_COSIM) layout
 	test $$macro_status -eq 0 && test $$array_status -eq 0
 
 # Controller through the stock flow; results under build/flow
-.PHONY: flow controller-stage
+.PHONY: flow controller-stage controller-stage-table
 
 flow:
 	flow/run.sh
@@ -90,6 +90,10 @@ flow:
 # result, then its runs at every point of the macro benches and their table
 controller-stage: flow
 	$(PYTHON) scripts/controller_stage.py netlist
+	$(MAKE) controller-stage-table
+
+# The table alone, from the stage netlist in spice/, for a new point
+controller-stage-table:
 	$(PYTHON) scripts/controller_stage.py table -j $(CORES)
 
 # Our own measurement of LU.a, LU.b and the wide-metal spacing rules on the array

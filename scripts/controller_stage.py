@@ -41,6 +41,9 @@ LOAD_SUBCKT = "macro_launch_load"
 # library conditions
 DATASHEET_POINTS = [("tt", 1.0, 27), ("tt", 1.08, 27), ("tt", 1.32, 27),
                     ("ss", 1.08, 125), ("tt", 1.2, 25), ("ff", 1.32, -40)]
+# Fast and cold, where the end-of-read race between done_w and done is
+# closest, kept whether or not a row runs there
+EXTRA_POINTS = [("ff", 1.32, -20)]
 # The points of one process and supply that controller.inc tells apart by temperature
 SLOTS = 3
 
@@ -351,6 +354,7 @@ def points():
                     found.append((corner, vdd, temp))
     found += [(corner, float(vdd), float(temp)) for corner, vdd, temp in CROSSINGS]
     found += [(corner, float(vdd), float(temp)) for corner, vdd, temp in DATASHEET_POINTS]
+    found += [(corner, float(vdd), float(temp)) for corner, vdd, temp in EXTRA_POINTS]
 
     unique = []
     for corner, vdd, temp in found:

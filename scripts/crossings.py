@@ -21,6 +21,8 @@ CROSSINGS = [
     ("ss", "1.08", "100"),
     ("sf", "1.08", "100"),
     ("fs", "1.08", "-20"),
+    # fast and cold, where the end-of-read race between done_w and done is closest
+    ("ff", "1.32", "-20"),
 ]
 
 # bench, mismatch samples (None for a bench without mismatch), figures printed

@@ -4,11 +4,15 @@ import os
 import re
 import shutil
 import subprocess
+import sys
 import tempfile
 import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT / "scripts"))
+import controller_stage  # noqa: E402
+
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 KIT = PDK_ROOT / "ihp-sg13g2"
 TABLE = ROOT / "benches" / "controller_stage.inc"
@@ -30,10 +34,10 @@ def processes():
         return {corner["name"]: corner["process"] for corner in tomllib.load(handle)["corner"]}
 
 
-def table_rows():
+def table_rows(text=None):
     """(corner, vdd, temp, stage, rise, fall, load) from the table's comment rows, in s and F."""
     rows = []
-    for line in TABLE.read_text().splitlines():
+    for line in (TABLE.read_text() if text is None else text).splitlines():
         match = re.match(r"\* (\w+) \| ([\d.]+) \| (-?[\d.]+) \| ([\d.]+) \| ([\d.]+) \| ([\d.]+) \| ([\d.]+)$", line)
         if match:
             corner = match.group(1)
@@ -41,6 +45,14 @@ def table_rows():
             stage, rise, fall = (float(match.group(k)) * 1e-12 for k in (4, 5, 6))
             rows.append((corner, vdd, temp, stage, rise, fall, float(match.group(7)) * 1e-15))
     return rows
+
+
+def coverage(rows, wanted):
+    """Points that the script runs but the table lacks, and rows that no point asks for."""
+    have = [(corner, vdd, temp) for corner, vdd, temp, *_ in rows]
+    missing = [point for point in wanted if point not in have]
+    extra = [point for point in have if point not in wanted]
+    return missing, extra
 
 
 def run(folder, process, vdd, temp, controller):
@@ -104,6 +116,23 @@ def main():
     for miss in misses:
         print("row not picked:", miss)
     verdict("controller_stage_rows", len(rows) >= 5 and not misses)
+
+    # The table holds exactly the script's points, fast and cold among them
+    wanted = controller_stage.points()
+    missing, extra = coverage(rows, wanted)
+    for point in missing:
+        print("point without a row:", point)
+    for point in extra:
+        print("row without a point:", point)
+    verdict("controller_stage_points", not missing and not extra and ("ff", 1.32, -20.0) in wanted)
+
+    # A table that lost a row, or carries one too many, must not pass
+    fast_cold = re.compile(r"^\* ff \| 1\.32 \| -20 \|.*$", flags=re.M)
+    short_rows = table_rows(fast_cold.sub("", TABLE.read_text()))
+    short_missing, short_extra = coverage(short_rows, wanted)
+    long_missing, long_extra = coverage(rows, [point for point in wanted if point != ("ff", 1.32, -20.0)])
+    verdict("controller_stage_points_short_table", short_missing == [("ff", 1.32, -20.0)] and not short_extra)
+    verdict("controller_stage_points_extra_row", long_extra == [("ff", 1.32, -20.0)] and not long_missing)
 
     # Points that the table lacks: another supply, another temperature
     stopped = 0
