@@ -23,6 +23,40 @@ SOURCE_OHMS = 500
 PIN_FF = 2
 
 
+# Access hazards, from the inverse pattern (even words 0xAAAA, odd 0x5555).
+# Words 7 and 8 are neighbours across an address that flips all four bits,
+# and 6 shares its bitline contacts with 7.
+HAZARD_CYCLES = (
+    # first read, then the same value again
+    (1, 0, 7, 0),
+    (1, 0, 7, 0),
+    # the word on dout overwritten, then read back in some bits changed
+    (1, 1, 7, 0x0FF0),
+    (1, 0, 7, 0),
+    # the neighbour written with the complement, then the word read
+    (1, 1, 8, 0xF00F),
+    (1, 0, 7, 0),
+    (1, 0, 8, 0),
+    # three writes back to back, the last two to one word
+    (1, 1, 0, 0x0000),
+    (1, 1, 15, 0xAAAA),
+    (1, 1, 15, 0xFFFF),
+    (1, 0, 15, 0),
+    (1, 0, 0, 0),
+    # ce low with a write and then a read of other data on the pins
+    (0, 1, 8, 0x0FF0),
+    (0, 0, 15, 0xFFFF),
+    (1, 0, 8, 0),
+    # the bitline-contact neighbour written with the complement
+    (1, 1, 6, 0xF00F),
+    (1, 0, 7, 0),
+    # an untouched word, then two words of one value
+    (1, 0, 3, 0),
+    (1, 0, 6, 0),
+    (1, 0, 8, 0),
+)
+
+
 def sequence(name):
     """Cycles as (ce, we, address, data) tuples."""
     if name == "function":
@@ -35,6 +69,8 @@ def sequence(name):
         return [(1, 0, 0, 0)]
     elif name == "model_timing":
         return [(1, 0, 0, 0), (1, 1, 0, word_value("inverse", 0)), (0, 0, 0, 0)]
+    elif name == "access_hazard":
+        return list(HAZARD_CYCLES)
     else:
         raise ValueError(name)
     cycles = []
@@ -122,12 +158,44 @@ def expectations(name, initial):
     return "".join(lines)
 
 
+def read_words(name):
+    """Control lines with the word that dout carries at every cycle, -1 before the first read."""
+    cycles = sequence(name)
+    lines = [f"let bits_word = vector({len(cycles)}) * 0 - 1\n"]
+    word = None
+    for k, (ce, we, address, _) in enumerate(cycles):
+        if ce and not we:
+            word = address
+        if word is not None:
+            lines.append(f"let bits_word[{k}] = {word}\n")
+    return "".join(lines)
+
+
+def final_state(name, initial):
+    """Control lines setting state_expect to the cells after the sequence."""
+    memory = {w: word_value(initial, w) for w in range(16)}
+    for ce, we, address, data in sequence(name):
+        if ce and we:
+            memory[address] = data
+    lines = ["*ng_script\n", HEADER,
+             f"* expected cells after the {name} sequence from the {initial} pattern, index 16 r + c\n",
+             "let state_expect = vector(256)\n"]
+    for r in range(16):
+        for c in range(16):
+            lines.append(f"let state_expect[{16 * r + c}] = {1 if (memory[r] >> c) & 1 else -1}\n")
+    return "".join(lines)
+
+
 def main():
     OUT.mkdir(exist_ok=True)
     for name in ("function", "corners", "read_cycle"):
         (OUT / f"{name}.inc").write_text(stimulus(name))
         initial = "checkerboard" if name == "read_cycle" else "inverse"
         (OUT / f"{name}.ngs").write_text(expectations(name, initial))
+
+    (OUT / "access_hazard.inc").write_text(stimulus("access_hazard"))
+    (OUT / "access_hazard.ngs").write_text(expectations("access_hazard", "inverse") + read_words("access_hazard"))
+    (ROOT / "benches" / "state" / "access_hazard.ngs").write_text(final_state("access_hazard", "inverse"))
 
     # The timed model's runs check their own results
     for name in ("model_read", "model_timing"):
