@@ -67,6 +67,14 @@ each sense node and takes nothing while both are high, so an inverter that
 tripped at mid-rail could see both sides low for a moment. The inverters
 were skewed to trip near 0.4 vdd before any macro run showed a fault.
 
+A DC sweep of a copy of the latch later put those inverters (0.50 um n,
+0.20 um p) at 0.45 vdd at tt and 0.47 vdd at ss, -20 C, not 0.4 vdd. Once
+the read wordline ended from done, the sense nodes no longer followed the
+bitlines towards ground, and the node that ends high dipped only to
+0.70 vdd at ss, -20 C and 0.66 vdd at ff, 1.32 V, -20 C (read_cycle). The
+inverters became 0.50 and 0.50 um, which trip at 0.49 vdd at tt and at
+ss, -20 C, for a quicker rise into the latch.
+
 Write margin sweep in DC gave optimistic figures
 ------------------------------------------------
 
@@ -159,9 +167,10 @@ Crossings
 
 Each corner ties its process to one supply and one temperature, so sign-off
 never visits some points inside the specification's ranges. ``make
-crossings`` runs the shortest bench of each block once at four of them: ff,
-ss and sf at 1.08 V and 100 C, and fs at 1.08 V and -20 C. It calls
-``signoff sim signoff/sram16x16.toml BENCH --corner C --at vdd=1.08 --at
+crossings`` runs the shortest bench of each block once at five of them: ff,
+ss and sf at 1.08 V and 100 C, fs at 1.08 V and -20 C, and ff at 1.32 V
+and -20 C (the last added with the rebuilt read timing, below). It calls
+``signoff sim signoff/sram16x16.toml BENCH --corner C --at vdd=V --at
 temp=T --out build/crossings/BENCH_C_T`` for each pair, at most ``-j`` at
 once, and prints every figure with signoff's own verdict on its row. It
 returns nonzero when any run leaves a figure missing. It is not part of
@@ -316,6 +325,53 @@ stepping within 2 minutes and gave 2.279 ns and 0.0033 uA (``signoff sim
 A copy of that run's deck with reltol=1e-4 finished and read 379.0 mV. On
 commit 3c6833e, with KLU and reltol still 1e-3, all four samples finished
 and the worst read 378.5 mV (``build/xdiag/write_margin_ff``).
+
+Fast and cold
+~~~~~~~~~~~~~
+
+ff at 1.32 V and -20 C, where the end of a read is fastest against the
+write delay and the restore of the row stop, is the fifth crossing of
+``make crossings`` since commit 2265190, and benches/controller_stage.inc
+has its row (stage 323.1 ps). Every macro bench was run there once on the
+rebuilt timing, without mismatch, by ``signoff sim signoff/sram16x16.toml
+macro_function macro_corners read_cycle bitline_split standby_leakage
+write_pulse access_hazard --corner ff --at temp=-20 --samples 0`` at
+commit dee74de (run folders under build/fastcold).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Figures at ff, 1.32 V, -20 C
+     - Row limit where one applies
+   * - macro_function
+     - 512 bits, unselected wordline peak 18 mV
+     - 512 bits (the row is at tt)
+   * - macro_corners
+     - 128 bits, unselected wordline peak 14 mV
+     - 128 bits
+   * - read_cycle
+     - access 1.046 ns (rise 1.021 ns), skew 2.33%, energy 3.156 pJ,
+       lowest selected bitline 650 mV, replica share 36.1%, wordline
+       down 101 ps after done, idle current 0.069 uA
+     - access 4 ns, skew 15%, energy 4 pJ (at tt), floor 500 mV (at tt)
+   * - bitline_split
+     - split 627.0 mV, sense-node split 383.1 mV, lowest bitline 658.7 mV
+     - 80 mV and 60 mV
+   * - standby_leakage
+     - 0.0223 uA
+     - 5 uA (at 100 C)
+   * - write_pulse
+     - slack 664.9 ps, shortest pulse 751.2 ps, slowest flip 85.7 ps
+     - 0 ps (at sf and ss)
+   * - access_hazard
+     - 192 bits, held dout movement 0.31%
+     - 192 bits and 10%
+
+Every bench ran and every figure meets the limit of its row. The same
+command also ran macro_corners at 0.9 V for the stretch row, which is set
+at tt; at ff, 0.9 V, -20 C it stopped because the stage table has no row
+there, a point outside the specification's supply range.
 
 Output latch fell late
 ----------------------
@@ -654,21 +710,21 @@ held and the cells holding the checkerboard (``python3
 scripts/array_loads.py build/extracted/sram_array.spice``, which
 tests/cases/array_loads_test.py runs on every CI run).
 
-==================================  =====================================
-Figure                              Value
-==================================  =====================================
-Cell pitch and area                 3.52 x 1.27 um, 4.47 um2
-Array inside its prBoundary         60.62 x 24.06 um, 1,458.5 um2
-LU.a, farthest P+ from its well tie 10.670 um (``make rules``)
-LU.b, farthest N+ from a tie        11.363 um (``make rules``)
-Bitline capacitance                 9.03 to 9.10 fF, rbl 9.08 fF
-Junctions on each bitline           16, 1.146 um2, 14.16 um
-Data wordline capacitance           23.4 to 26.1 fF, rwl 23.7 fF
-Load, bitlines                      11.62 to 11.68 fF, rbl 11.67 fF
-Load, blb against bl                -0.29% (columns 0 and 15), -0.14% inside
-Load, data wordlines                29.75 (wl7) to 32.41 fF (wl5)
-Load, rwl                           30.99 fF, 4.4% under wl5
-==================================  =====================================
+=====================================  ==========================================
+Figure                                 Value
+=====================================  ==========================================
+Cell pitch and area                    3.52 x 1.27 um, 4.47 um2
+Array inside its prBoundary            60.62 x 24.06 um, 1,458.5 um2
+LU.a, farthest P+ from its well tie    10.670 um (``make rules``)
+LU.b, farthest N+ from a tie           11.363 um (``make rules``)
+Bitline capacitance                    9.03 to 9.10 fF, rbl 9.08 fF
+Junctions on each bitline              16, 1.146 um2, 14.16 um
+Data wordline capacitance              23.4 to 26.1 fF, rwl 23.7 fF
+Load, bitlines                         11.62 to 11.68 fF, rbl 11.67 fF
+Load, blb against bl                   -0.29% (columns 0 and 15), -0.14% inside
+Load, data wordlines                   29.75 (wl7) to 32.41 fF (wl5)
+Load, rwl                              30.99 fF, 4.4% under wl5
+=====================================  ==========================================
 
 The data wordlines spread by 9% among themselves. Rows 0, 7, 8 and 15 have
 a neighbouring wordline on one side only and carry about 2.4 fF less than
@@ -1025,3 +1081,377 @@ trial above moved: the decks' steps are set by the truncation error or by
 their caps, and each looser setting shifted an edge or a level by more
 than the spread. The parse of the kit's device wrapper, about 9 s in each
 of the 70 runs that hold the whole array, is the kit's and was not changed.
+
+Read wordline ended by gate delays
+----------------------------------
+
+On the final array the replica's own discharge was a fifth of the read
+wordline pulse (20.1% at ss, -20 C), the wordline fell 684 ps after done
+and the selected bitline reached 18 mV at ss and 30 mV at tt (Read edges
+on the final array). done drove the sae gate, the stop gate and the write
+delay, and the wordline's end went through five gates after done (stop
+gate, row-enable NAND, wlen driver, the row NAND's 0.5 um pull-up and the
+wordline inverter). Gate delays, not the replica, set most of the pulse,
+and the bitlines swung to ground.
+
+done now drives three gates: the sae NAND, a row stop gate and a small
+buffer. The row stop (row_stop_b, done and not write, or done_w) goes
+straight to a fourth input of every row driver, next to the output, so a
+read ends three gates after done (the stop gate, the row NAND4's 2 um
+pull-up and the wordline inverter's 3 um pull-down). wlen now only starts
+the wordline, through inverters that keep it six gates from launch as
+before, so the address margin at the row gate is unchanged (the predecoded
+lines settle 188 ps ahead of wlen at ss, -20 C). The write delay chain and
+the small stop gate that drives wden and cycle_done hang on the done
+buffer. The detector grew to 1.5 and 3 um for its load of about 11 um of
+gate. The sense amplifier's latch went from 4.0 and 3.0 um to 3.0 and
+2.0 um and its tail from 3 to 2 um, which takes charge off the sense nodes
+and off sae. The output latch's input inverters went from 0.5 and 0.2 um
+to 0.5 and 0.5 um (see Output latch input threshold), its NAND gates from
+0.15 to 0.3 um, its pull-ups from 0.4 to 0.8 um and its buffer from 0.8
+and 1.6 to 1.2 and 2.4 um.
+
+Edges of the second read of read_cycle in ns after the clock edge, each
+at mid-rail except rbl at the detector's trip, from ``signoff run
+signoff/sram16x16.toml`` in the checkout at commit dee74de (tt and ss) and
+from ``signoff sim signoff/sram16x16.toml read_cycle --corner ff --at
+temp=-20 --samples 0`` at the same commit (ff):
+
+.. list-table::
+   :header-rows: 1
+
+   * - read_cycle
+     - tt
+     - ss, -20 C
+     - ss, 100 C
+     - ff, 1.32 V, -20 C
+   * - rwl up
+     - 0.977
+     - 1.549
+     - 1.546
+     - 0.662
+   * - Selected wordline up
+     - 0.978
+     - 1.552
+     - 1.548
+     - 0.663
+   * - rbl at the detector's trip
+     - 1.105
+     - 1.761
+     - 1.762
+     - 0.746
+   * - done
+     - 1.177
+     - 1.884
+     - 1.883
+     - 0.793
+   * - sae
+     - 1.324
+     - 2.116
+     - 2.116
+     - 0.894
+   * - Selected wordline down
+     - 1.325
+     - 2.115
+     - 2.116
+     - 0.894
+   * - Access, rise and fall
+     - 1.520, 1.557
+     - 2.444, 2.503
+     - 2.439, 2.501
+     - 1.021, 1.046
+   * - Replica share of the wordline pulse, %
+     - 36.8
+     - 37.6
+     - 37.9
+     - 36.1
+   * - Wordline down after done, ps
+     - 148
+     - 231
+     - 233
+     - 101
+   * - Lowest selected bitline, mV
+     - 586
+     - 520
+     - 550
+     - 650
+   * - Read energy, pJ
+     - 2.498
+     - 1.931
+     - 1.959
+     - 3.156
+
+The wordline now falls with sae (1 ps apart at ss, -20 C), so the
+bitlines stop moving as the amplifier fires. The selected bitline stops
+near 0.5 V at every corner instead of near ground, and the read energy at
+tt fell from 2.63 to 2.50 pJ. Access at ss went from 2.54 to 2.50 ns.
+
+We looked at the second read's waveforms at ss, -20 C and at ff, 1.32 V,
+-20 C (copies of those runs with a ``write`` of the timing nets, the
+sense nodes and the output latch's nodes of columns 0 and 1). At ss,
+sae rises 232 ps after done and 1 ps after the wordline's fall, sa0 falls
+through mid-rail 80 ps after sae and dout0 falls 307 ps after it through
+the latch's reset inverter, NAND, pull-up and buffer, which sets access.
+bl0 stops at 0.54 V and blb0 dips from 1.12 to 1.02 V as the latch kicks
+back through the isolation device. The node that ends high (sab0) dips to
+0.75 V (0.70 vdd). The predecoded lines of the old and new address settle
+at 1.04 and 1.07 ns, 188 ps before wlen rises, and the old row stays
+below 11 mV. At the end of the cycle wlen falls 1.7 ns before row_stop_b is
+restored, so the row cannot open again. At ff, 1.32 V, -20 C the wordline falls 101 ps after done and
+with sae, bl0 stops at 0.65 V, sab0 dips to 0.87 V (0.66 vdd) and dout0
+falls 152 ps after sae. The predecoded lines settle 79 ps ahead of wlen
+there, the smallest margin seen, and the old row stays below 19 mV. done
+falls only 9 ps after wlen at the end of that cycle, but row_stop_b is
+restored 0.83 ns later, so the row stays shut.
+
+The sense-node split is taken where sae crosses half the supply, the
+instant at which bitline_split already takes the bitline split. There the
+isolation device's gate is within about a threshold of its source on the
+side that stays high, and on the side that falls its source is lower
+still, so both devices have stopped passing the bitlines to the sense
+nodes. The latch's tail is on by then, so the figure includes the first
+few tens of picoseconds of regeneration. Without mismatch (``signoff sim
+signoff/sram16x16.toml bitline_split --samples 0`` on the working tree of
+the kept design) the sense nodes were 349, 312, 350, 310 and 312 mV apart
+at tt, ss, ff, sf and fs, 1.13 from largest to smallest, against bitline
+splits of 460 to 562 mV. The isolation device cannot pass a bitline below
+about 0.8 V at ss (the sense node trails by 36 ps at 1.0 V and 66 ps at
+0.8 V, then stops), which is what holds the sense-node split so even
+across corners. With mismatch the sense_split row's worst sample was
+273.8 mV (sf, sample 5) in the same signoff run, and the bitline_split row's
+378.8 mV (the same sample).
+
+Targets
+~~~~~~~
+
+The targets of this step (architecture, Budgets), at ss, -20 C unless
+named, with the best figure reached and the attempts that were run. Each
+attempt is ``signoff sim signoff/sram16x16.toml read_cycle`` at tt and at
+ss, -20 C on a copy of the working tree between commits a3a84b0 and
+f5dec4f, with the sizes named.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Target
+     - Kept design
+     - Status
+   * - Replica discharge at least 40% of the wordline pulse
+     - 37.6%
+     - Missed after six attempts, best 38.3% (attempt 3)
+   * - Wordline down within 150 ps of done
+     - 231 ps (148 ps at tt)
+     - Missed after six attempts, best 217 ps (attempt 6)
+   * - Lowest selected bitline in a read at least 0.5 V at tt
+     - 586 mV
+     - Met, and held by the own row bitline_floor
+   * - Read energy 2.0 pJ at tt
+     - 2.50 pJ
+     - Missed after six attempts, best 2.50 pJ (the kept design)
+   * - Access 2.3 ns at ss
+     - 2.50 ns
+     - Missed, best 2.40 ns with an output latch that was not kept
+       (Output latch driven from the sense nodes)
+   * - Sense-node split without mismatch, largest over smallest
+     - 1.13
+     - Met
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - Wordline down after done, ps
+     - Share, %
+     - Access, ns
+     - Lowest bitline at tt, mV
+     - Energy at tt, pJ
+   * - 1
+     - Row enable as one gate, wlen = NOR(launch5b, done and (not write or done_w)), 6 um series pull-ups
+     - 319
+     - 30.7
+     - 2.741
+     - 450
+     - 2.551
+   * - 2
+     - Row stop into a NAND4 in each row driver, wlen from inverters, done buffer
+     - 259
+     - 36.6
+     - 2.499
+     - 585
+     - 2.694
+   * - 3
+     - 2 plus a 4 and 3 um wordline inverter, 2.5 um stop pull-up, 7 and 10 um row stop
+     - 224
+     - 38.3
+     - 2.572
+     - 629
+     - 2.777
+   * - 4
+     - 2 plus a 3 and 2.5 um wordline inverter, 1.5 um NAND4 stack, 2 um stop pull-up, 7 and 10 um row stop, 2 um tail
+     - 232
+     - 37.9
+     - 2.529
+     - 619
+     - 2.689
+   * - 5 (kept)
+     - 4 plus a 3.0 and 2.0 um latch in the sense amplifier
+     - 231
+     - 37.6
+     - 2.503
+     - 586
+     - 2.498
+   * - 6
+     - 5 with the latch of attempt f below, a 3.5 and 3 um wordline inverter, 1.8 um NAND4 stack, 2.5 um stop pull-up, 10 and 14 um row stop
+     - 217
+     - 36.7
+     - 2.394
+     - 620
+     - 2.640
+
+Attempt 3 moved the share up by loading the row NAND, so the wordline rose
+53 ps later and access grew. Attempt 6 shortened the pulse but also the
+replica's discharge, because rwl rose faster. Each stage from done to the
+wordline costs 67 to 86 ps at ss, -20 C (done to row_stop_b 86 ps, to wlb
+78 ps, to the wordline 67 ps), with 17 row drivers on the stop net and
+31 fF on the wordline, so the three stages come to about 230 ps and no
+sizing of these three gates reached 150 ps. With that fall, a 40% share
+needs a replica discharge of about 236 ps, which would add about 30 ps to
+access. The energy is spread over the bitline and sense-node restore
+(0.75 pJ), sae (0.41 pJ), the output latches with their 10 fF loads
+(0.49 pJ), the row drivers (0.17 pJ) and the rest of the timing block
+(0.5 pJ) and the sense amplifiers (0.23 pJ), from a copy of the tt run
+of attempt 5 with latch f below (2.57 pJ in all), with each group of
+blocks on its own supply. 2.0 pJ would need a smaller latch and sae load than the offset
+and access targets allow.
+
+Output latch driven from the sense nodes
+----------------------------------------
+
+The output latch takes about 300 ps of the 2.5 ns access at ss, because a
+falling dout goes through four stages (reset inverter, NAND, pull-up,
+buffer) and a rising one through three. Four faster latches were built and
+dropped. Each was run in read_cycle at ss, -20 C, in access_hazard at ff,
+1.32 V, -20 C, and in sa_offset at tt twice, with the latch started
+holding 0 and holding 1 (copies of the working tree of attempt 5 above).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Latch
+     - Access at ss, ns
+     - Held dout movement at ff, % of vdd
+     - Mean offset holding 0 and 1, mV
+   * - f: dout as the latch node, pulled up straight by a PMOS on the falling sense node and an enable, down through the inverter and an enable
+     - 2.398
+     - 8.41 (5.67 at ss)
+     - -2.91, 4.72
+   * - p: f with the pull-down as one NMOS from a NOR of the sense node and the local inverse of sae
+     - 2.428
+     - 6.21
+     - -2.26, 2.73
+   * - q: p with the data device next to dout and the enable at the rail
+     - 2.435
+     - 10.87
+     - -0.74, 3.51
+   * - r: dout pulled down and up by single devices from NORs of each sense node and the inverse of sae, and an inverter
+     - 2.454
+     - 10.67
+     - -0.60, -0.62
+   * - Kept: inverters on both sense nodes, set and reset stacks on an inner latch, and a buffer
+     - 2.503
+     - 0.31
+     - -0.16, -0.20
+
+In f, p and q the sense node drives a PMOS gate whose drain is dout or its
+complement, so the gate's capacitance and the charge on the stack's inner
+node depend on the held value, and the amplifier's offset moved with the
+bit that the latch held. The inner nodes of the stacks also shared their
+charge with dout when the enable turned on, which moved a held bit by
+69 mV at ff. In r the node that ends high dips to 0.68 vdd at ff while
+the amplifier resolves, which half opens the NOR of that side and pulls
+the held dout through its single driver. In the kept latch the sense nodes
+see only two equal inverters and dout comes from a buffer, so neither the
+offset nor a held bit moves.
+
+Amplifier benches on an ideal load
+----------------------------------
+
+sa_offset and sa_noise loaded the amplifier with 2 fF capacitors, and
+bitline_split and standby_leakage tied addr_l, din_l and we_l straight to
+0 V sources. sa_offset and sa_noise now drive the output latch by name
+with the 10 fF pin load. The offset search still holds each bitline at its
+level through 500 Ohm, now from the operating point on, so the sense nodes
+carry the whole split, settled, when sae rises, and the locked row still
+measures the amplifier's own offset. Its identity check is unchanged. The
+latch's keepers have a balance point between the rails, so a ``.nodeset``
+starts every sample holding 0. The step is capped at 10 ps, which matched
+a 5 ps step within one search step in 35 of 40 samples at tt and ss.
+``farm-bench --vs`` of one sample's deck (12 search steps, seven pairs)
+gave a median wall time 1.26 times the old deck's on the kept circuits,
+mostly from the latch's parse on each ``reset``. On the committed circuits
+before this step the new deck read 5.08 and 4.61 mV at tt and ss against
+4.90 and 4.52 mV with the 2 fF load. bitline_split and standby_leakage
+drive every pin through 2.7 kOhm, the controller's typical output
+resistance, and standby leakage at ff read 0.74053 uA before and after.
+
+Access hazards
+--------------
+
+The checkerboard and its inverse flip every dout bit on every read, so
+access_hazard runs 20 cycles of our own from the inverse pattern with the
+controller in d_cosim. It covers two reads of the same value, reads right
+after a write of the same word and of its neighbours (words 7 and 8,
+across an address where every bit flips, and words 6 and 7, which share
+bitline contacts), three writes back to back with the last two to one
+word, and two ce-low cycles with a write and a read of other data on the
+pins. Reads return values that differ from the last read in all, half or
+none of the bits, so every dout bit both moves and holds. The deck logs
+each wrong bit with its cycle, word, bit, expected value and read level
+(benches/measure/bit_errors.ngs), and the hold figure is the largest
+peak-to-peak movement of a dout bit over each run of cycles in which it
+keeps its value, each cycle counted from 0.5 ns before its edge to 0.5 ns
+before the next (benches/measure/dout_hold.ngs). Both figures print nan
+unless every cell holds its expected state at the end. The rows
+hazard_bits and hazard_hold run it at ss and ff, both at -20 C.
+
+Circuit fault that moves the model
+----------------------------------
+
+periphery_timing_slip moves the transistors and leaves the model, so a
+second circuit fault had to sit in a block that the timed model's own runs
+contain and be caught by a row on a short bench. Each candidate was
+patched into a copy of the working tree and run before one was chosen,
+the first three on the tree of attempt 5 (the third with latch f) and the
+kept one on commit dee74de.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Slip
+     - Run on the copy
+     - Result
+   * - Both latch pull-downs of the sense amplifier 0.3 um wide instead of 3.0 um
+     - sa_offset at tt, timed_model at ss
+     - Offset sigma 17.1 mV, caught by sa_offset, but the model's access
+       moved only from 2.412 to 2.474 ns (2.6%)
+   * - Both isolation devices 1.3 um long instead of 0.13 um
+     - bitline_split at the five corners without mismatch
+     - Sense-node split 113 to 166 mV, above the sense_split row's 60 mV
+   * - The gate of dout's pull-up enable on sae instead of saeb (latch f)
+     - read_cycle at ss
+     - Access 2.66 ns and skew 9.5%, under access_skew's 15%
+   * - The detector's pull-up 1.30 um long instead of 0.13 um (kept)
+     - read_cycle at tt (signoff's fault run) and ss, timed_model at tt
+     - Lowest selected bitline 6.9 mV at tt, caught by bitline_floor; the
+       model's access moved from 1.565 to 2.138 ns (36.6%) and the
+       transistors' from 1.560 to 2.135 ns; at ss, -20 C access 3.26 ns
+       and the replica share 21.1%
+
+The kept slip, detector_pullup_length, makes done rise slowly, so sae and
+the row stop come late and the wordline stays on until the selected
+bitline is near ground. bitline_floor holds the lowest selected bitline of
+read_cycle at tt to at least 500 mV, the energy target's floor, and
+catches it in one run of read_cycle. The first three slips were not
+caught because the keeper and the long bitline split after done leave
+margin on every row.

@@ -206,10 +206,13 @@ fix, the last column says so.
      - done drives only the sae gate and a short stop path to the row
        drivers, the wordline's end is timed from done, and the write delay
        and cycle_done hang on a buffer of done.
-     - Not built yet (the next step, the read timing). read_cycle already
-       prints the edges of its second read, the replica's share of the
-       wordline pulse, the wordline's fall after done and the lowest
-       bitline at every corner it runs.
+     - read_cycle's edges at every corner it runs and the own row
+       bitline_floor (lowest selected bitline at tt at least 500 mV, 586 mV
+       in CI). The wordline now falls 231 ps after done at ss, -20 C and
+       with sae, the replica's share is 37.6% and the selected bitline
+       stops at 0.52 V; the 40% and 150 ps targets are missed after six
+       recorded attempts (design notes, Read wordline ended by gate
+       delays).
    * - The split row measures the bitlines, while the amplifier sees its
        sense nodes, which lag them by 125 to 145 ps (465 against 228 mV at
        sae, ss, -20 C).
@@ -217,7 +220,11 @@ fix, the last column says so.
      - An own row on the sense-node split when isolation turns off, a
        shorter lag, and sa_offset on the real output latch with its
        bitlines settled.
-     - Not built yet (the read timing step).
+     - The own row sense_split (bitline_split, worst of 8 samples at
+       every corner, at least 60 mV; @@sense_ci@@ in CI), and sa_offset on
+       the output latch with its bitlines settled (@@offset_ci@@ in CI).
+       Without mismatch the sense-node split spreads 1.13 across the five
+       corners (design notes, Read wordline ended by gate delays).
    * - sa_offset and sa_noise load the amplifier with ideal 2 fF
        capacitors, bitline_split and standby_leakage tie addr_l, din_l
        and we_l to ideal sources, and ff never runs cold.
@@ -225,7 +232,12 @@ fix, the last column says so.
      - Every block loaded with its next stage, every pin through a source
        impedance, and ff at 1.32 V, -20 C in the stage table and the
        crossings.
-     - Not built yet (the read timing step).
+     - sa_offset and sa_noise on dout_latch with the 10 fF pin load, every
+       pin of bitline_split and standby_leakage through 2.7 kOhm, an ff,
+       1.32 V, -20 C row in benches/controller_stage.inc (checked by
+       tests/cases/controller_stage_table.py), fast-cold in make
+       crossings, and every macro bench run there once (design notes,
+       Crossings).
    * - Every controller output arrives at once in d_cosim, so the start of
        a cycle rests on about two gates of margin and the routed skew
        between address and launch is in no run.
@@ -283,7 +295,11 @@ fix, the last column says so.
      - Medium
      - A fault in a block that the model's runs characterise, caught by a
        row on a short bench.
-     - Not built yet (the read timing step).
+     - The fault detector_pullup_length (the detector's pull-up 1.30 um
+       long), caught by bitline_floor in one read_cycle run at tt. On a
+       copy it moved the model's access at tt from 1.565 to 2.138 ns
+       (36.6%); three other slips that were tried are in the design notes
+       (Circuit fault that moves the model).
    * - CI has little room left on a slow machine with two cores (47.9
        minutes on 2 cores of one machine, about 100 minutes on a machine
        twice as slow).
@@ -300,4 +316,7 @@ fix, the last column says so.
      - Medium
      - A short sequence of access hazards at ss and at ff, -20 C with a
        per-bit report, and setup and hold checks in the timed model.
-     - Not built yet (the read timing and datasheet steps).
+     - access_hazard with the own rows hazard_bits (192 bits at ss and ff,
+       -20 C) and hazard_hold (held dout movement at most 10% of vdd,
+       @@hold_ci@@ in CI). The setup and hold checks in the timed model
+       and the datasheet's statement come with the datasheet step.

@@ -4,8 +4,8 @@
 * inverter. Both inverter outputs are low until the amplifier resolves, and
 * the latch takes nothing while the sense nodes are still equal. The
 * inverters trip at 0.49 vdd at tt and at ss, -20 C (DC sweep of a copy),
-* and the node that ends high dips to 0.70 vdd while the amplifier
-* resolves at ss (read_cycle). Equal inverters on both nodes load the
+* and the node that ends high dips to 0.66 vdd while the amplifier
+* resolves at ss, -20 C and 0.63 vdd at ff, 1.32 V, -20 C (read_cycle). Equal inverters on both nodes load the
 * amplifier alike whatever the latch holds.
 xnsa saf sa vss vss sg13_lv_nmos w=0.50u l=0.13u
 xpsa saf sa vdd vdd sg13_lv_pmos w=0.50u l=0.13u

@@ -44,13 +44,13 @@ xnsa2 nsa1 web vss vss sg13_lv_nmos w=4.00u l=0.13u
 xpsa1 saeb done vdd vdd sg13_lv_pmos w=0.60u l=0.13u
 xpsa2 saeb web vdd vdd sg13_lv_pmos w=0.60u l=0.13u
 * 16 tails, 32 isolation gates, 16 output latches and 9 fF of wire. At ss,
-* -20 C sae reaches mid-rail 235 ps after done, with the wordline's fall.
+* -20 C sae reaches mid-rail 233 ps after done, with the wordline's fall.
 xnsa3 sae saeb vss vss sg13_lv_nmos w=5.00u l=0.13u
 xpsa3 sae saeb vdd vdd sg13_lv_pmos w=24.0u l=0.13u
 
 * Row stop, done and not write, or done_w. It goes straight to the stop
 * input of every row driver, so a read ends three gates after done: this
-* gate, the row NAND and the wordline inverter, 231 ps at ss, -20 C. The
+* gate, the row NAND and the wordline inverter, 232 ps at ss, -20 C. The
 * done stack pulls 60 um of row-driver gate and 30 um of wire. The pull-ups
 * only restore the net once the cycle is over, and a slow restore keeps the
 * row shut until wlen has fallen (1.7 ns apart at ss, -20 C).

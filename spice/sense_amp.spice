@@ -2,10 +2,10 @@
 .subckt sense_amp bl blb sae sa sab vdd vss
 
 * Isolation
-* At ss, -20 C the sense node trails its falling bitline by 36 ps at 1.0 V
-* and 66 ps at 0.8 V, and stops near 0.8 V, where the gate drive of the
-* device runs out. At sae mid-rail the sense nodes are 315 mV apart against
-* 536 mV on the bitlines (read_cycle). 1 um keeps each gate on sae near 2 fF.
+* At ss, -20 C the sense node trails its falling bitline by 41 ps at 1.0 V
+* and 73 ps at 0.8 V, and stops near 0.8 V, where the gate drive of the
+* device runs out. At sae mid-rail the sense nodes are 294 mV apart against
+* 511 mV on the bitlines (read_cycle). 1 um keeps each gate on sae near 2 fF.
 xisol bl sae sa vdd sg13_lv_pmos w=1.0u l=0.13u
 xisor blb sae sab vdd sg13_lv_pmos w=1.0u l=0.13u
 
