@@ -71,7 +71,7 @@ A DC sweep of a copy of the latch later put those inverters (0.50 um n,
 0.20 um p) at 0.45 vdd at tt and 0.47 vdd at ss, -20 C, not 0.4 vdd. Once
 the read wordline ended from done, the sense nodes no longer followed the
 bitlines towards ground, and the node that ends high dipped only to
-0.70 vdd at ss, -20 C and 0.66 vdd at ff, 1.32 V, -20 C (read_cycle). The
+0.66 vdd at ss, -20 C and 0.63 vdd at ff, 1.32 V, -20 C (read_cycle). The
 inverters became 0.50 and 0.50 um, which trip at 0.49 vdd at tt and at
 ss, -20 C, for a quicker rise into the latch.
 
@@ -1104,16 +1104,15 @@ before, so the address margin at the row gate is unchanged (the predecoded
 lines settle 188 ps ahead of wlen at ss, -20 C). The write delay chain and
 the small stop gate that drives wden and cycle_done hang on the done
 buffer. The detector grew to 1.5 and 3 um for its load of about 11 um of
-gate. The sense amplifier's latch went from 4.0 and 3.0 um to 3.0 and
-2.0 um and its tail from 3 to 2 um, which takes charge off the sense nodes
-and off sae. The output latch's input inverters went from 0.5 and 0.2 um
+gate. The sense amplifier's latch pull-ups went from 3.0 to 2.0 um and its
+tail from 3 to 2 um, which takes charge off the sense nodes and off sae. The output latch's input inverters went from 0.5 and 0.2 um
 to 0.5 and 0.5 um (see Output latch input threshold), its NAND gates from
 0.15 to 0.3 um, its pull-ups from 0.4 to 0.8 um and its buffer from 0.8
 and 1.6 to 1.2 and 2.4 um.
 
 Edges of the second read of read_cycle in ns after the clock edge, each
 at mid-rail except rbl at the detector's trip, from ``signoff run
-signoff/sram16x16.toml`` in the checkout at commit dee74de (tt and ss) and
+signoff/sram16x16.toml`` in the checkout at commit 745a5eb (tt and ss) and
 from ``signoff sim signoff/sram16x16.toml read_cycle --corner ff --at
 temp=-20 --samples 0`` at the same commit (ff):
 
@@ -1136,73 +1135,105 @@ temp=-20 --samples 0`` at the same commit (ff):
      - 1.548
      - 0.663
    * - rbl at the detector's trip
-     - 1.105
-     - 1.761
-     - 1.762
-     - 0.746
+     - 1.106
+     - 1.764
+     - 1.764
+     - 0.747
    * - done
-     - 1.177
-     - 1.884
-     - 1.883
-     - 0.793
+     - 1.179
+     - 1.888
+     - 1.887
+     - 0.795
    * - sae
-     - 1.324
-     - 2.116
-     - 2.116
-     - 0.894
+     - 1.327
+     - 2.121
+     - 2.121
+     - 0.896
    * - Selected wordline down
-     - 1.325
-     - 2.115
-     - 2.116
-     - 0.894
+     - 1.328
+     - 2.119
+     - 2.120
+     - 0.895
    * - Access, rise and fall
-     - 1.520, 1.557
-     - 2.444, 2.503
-     - 2.439, 2.501
-     - 1.021, 1.046
+     - 1.524, 1.562
+     - 2.453, 2.512
+     - 2.448, 2.510
+     - 1.025, 1.049
    * - Replica share of the wordline pulse, %
-     - 36.8
-     - 37.6
-     - 37.9
-     - 36.1
+     - 36.9
+     - 37.8
+     - 38.1
+     - 36.3
    * - Wordline down after done, ps
      - 148
-     - 231
+     - 232
      - 233
      - 101
    * - Lowest selected bitline, mV
-     - 586
-     - 520
-     - 550
-     - 650
+     - 600
+     - 535
+     - 564
+     - 665
    * - Read energy, pJ
-     - 2.498
-     - 1.931
-     - 1.959
-     - 3.156
+     - 2.605
+     - 2.006
+     - 2.041
+     - 3.297
 
-The wordline now falls with sae (1 ps apart at ss, -20 C), so the
+The wordline now falls with sae (2 ps apart at ss, -20 C), so the
 bitlines stop moving as the amplifier fires. The selected bitline stops
-near 0.5 V at every corner instead of near ground, and the read energy at
-tt fell from 2.63 to 2.50 pJ. Access at ss went from 2.54 to 2.50 ns.
+above 0.5 V at every corner instead of near ground, and the read energy at
+tt fell from 2.63 to 2.61 pJ. Access at ss went from 2.54 to 2.51 ns.
+
+bitline_split without mismatch gives the splits at sae before and after,
+the first from a copy of commit a3a84b0 with the new bitline_split deck,
+which prints the sense-node split, and the second at commit c5c148b
+(``signoff sim signoff/sram16x16.toml bitline_split --samples 0``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - bitline_split, no mismatch
+     - tt, before
+     - tt, after
+     - ss, -20 C, before
+     - ss, -20 C, after
+   * - Bitline split at sae, mV
+     - 621.5
+     - 549.5
+     - 552.8
+     - 515.0
+   * - Sense-node split at sae, mV
+     - 309.4
+     - 333.1
+     - 272.6
+     - 296.8
+   * - Lowest selected bitline, mV
+     - 22.4
+     - 611.7
+     - 17.7
+     - 526.8
+
+The bitlines now stop where the sense nodes can follow them, so less of
+their split is lost behind the isolation devices.
 
 We looked at the second read's waveforms at ss, -20 C and at ff, 1.32 V,
 -20 C (copies of those runs with a ``write`` of the timing nets, the
-sense nodes and the output latch's nodes of columns 0 and 1). At ss,
-sae rises 232 ps after done and 1 ps after the wordline's fall, sa0 falls
-through mid-rail 80 ps after sae and dout0 falls 307 ps after it through
-the latch's reset inverter, NAND, pull-up and buffer, which sets access.
-bl0 stops at 0.54 V and blb0 dips from 1.12 to 1.02 V as the latch kicks
-back through the isolation device. The node that ends high (sab0) dips to
-0.75 V (0.70 vdd). The predecoded lines of the old and new address settle
-at 1.04 and 1.07 ns, 188 ps before wlen rises, and the old row stays
-below 11 mV. At the end of the cycle wlen falls 1.7 ns before row_stop_b is
-restored, so the row cannot open again. At ff, 1.32 V, -20 C the wordline falls 101 ps after done and
-with sae, bl0 stops at 0.65 V, sab0 dips to 0.87 V (0.66 vdd) and dout0
-falls 152 ps after sae. The predecoded lines settle 79 ps ahead of wlen
-there, the smallest margin seen, and the old row stays below 19 mV. done
-falls only 9 ps after wlen at the end of that cycle, but row_stop_b is
-restored 0.83 ns later, so the row stays shut.
+sense nodes and the output latch's nodes of column 0). At ss, sae rises
+233 ps after done and 2 ps after the wordline's fall, sa0 falls through
+mid-rail 83 ps after sae and dout0 falls 391 ps after it through the
+latch's reset inverter, NAND, pull-up and buffer, which sets access. bl0
+stops at 0.54 V and blb0 dips from 1.12 to 1.02 V as the latch kicks back
+through the isolation device. The node that ends high (sab0) dips to
+0.72 V (0.66 vdd). The predecoded lines of the old and new address settle
+at 1.04 and 1.07 ns, 188 ps before wlen rises, and the old row stays below
+11 mV. At the end of the cycle wlen falls 1.74 ns before row_stop_b is
+restored, so the row cannot open again. At ff, 1.32 V, -20 C the wordline
+falls 101 ps after done and with sae, bl0 stops at 0.67 V, sab0 dips to
+0.83 V (0.63 vdd) and dout0 falls 153 ps after sae. The predecoded lines
+settle 79 ps ahead of wlen there, the smallest margin seen, and the old
+row stays below 19 mV. done falls only 5 ps after wlen at the end of that
+cycle, but row_stop_b is restored 0.82 ns later, so the row stays shut.
 
 The sense-node split is taken where sae crosses half the supply, the
 instant at which bitline_split already takes the bitline split. There the
@@ -1211,13 +1242,12 @@ side that stays high, and on the side that falls its source is lower
 still, so both devices have stopped passing the bitlines to the sense
 nodes. The latch's tail is on by then, so the figure includes the first
 few tens of picoseconds of regeneration. Without mismatch (``signoff sim
-signoff/sram16x16.toml bitline_split --samples 0`` on the working tree of
-the kept design) the sense nodes were 349, 312, 350, 310 and 312 mV apart
-at tt, ss, ff, sf and fs, 1.13 from largest to smallest, against bitline
-splits of 460 to 562 mV. The isolation device cannot pass a bitline below
-about 0.8 V at ss (the sense node trails by 36 ps at 1.0 V and 66 ps at
-0.8 V, then stops), which is what holds the sense-node split so even
-across corners. With mismatch the sense_split row's worst sample was
+signoff/sram16x16.toml bitline_split --samples 0`` at commit c5c148b) the
+sense nodes were 333, 297, 338, 296 and 298 mV apart at tt, ss, ff, sf and
+fs, 1.14 from largest to smallest, against bitline splits of 450 to
+549 mV. The isolation device cannot pass a bitline below about 0.8 V at
+ss (the sense node trails by 41 ps at 1.0 V and 73 ps at 0.8 V, then
+stops), which is what holds the sense-node split so even across corners. With mismatch the sense_split row's worst sample was
 273.8 mV (sf, sample 5) in the same signoff run, and the bitline_split row's
 378.8 mV (the same sample).
 
@@ -1237,23 +1267,27 @@ f5dec4f, with the sizes named.
      - Kept design
      - Status
    * - Replica discharge at least 40% of the wordline pulse
-     - 37.6%
-     - Missed after six attempts, best 38.3% (attempt 3)
+     - 37.8%
+     - Missed after seven attempts, best 38.3% (attempt 3)
    * - Wordline down within 150 ps of done
-     - 231 ps (148 ps at tt)
-     - Missed after six attempts, best 217 ps (attempt 6)
+     - 232 ps (148 ps at tt)
+     - Missed after seven attempts, best 217 ps (attempt 6)
    * - Lowest selected bitline in a read at least 0.5 V at tt
-     - 586 mV
+     - 600 mV
      - Met, and held by the own row bitline_floor
    * - Read energy 2.0 pJ at tt
-     - 2.50 pJ
-     - Missed after six attempts, best 2.50 pJ (the kept design)
+     - 2.61 pJ
+     - Missed after seven attempts, best 2.50 pJ (attempt 5, whose
+       offset sigma was 6.1 mV at ff against the 6 mV target)
    * - Access 2.3 ns at ss
-     - 2.50 ns
-     - Missed, best 2.40 ns with an output latch that was not kept
+     - 2.51 ns
+     - Missed, best 2.39 ns with an output latch that was not kept
        (Output latch driven from the sense nodes)
    * - Sense-node split without mismatch, largest over smallest
-     - 1.13
+     - 1.14
+     - Met
+   * - Sense-amplifier offset sigma 6 mV at every corner, real latch load
+     - 5.40 mV at ff
      - Met
 
 .. list-table::
@@ -1294,7 +1328,7 @@ f5dec4f, with the sizes named.
      - 2.529
      - 619
      - 2.689
-   * - 5 (kept)
+   * - 5
      - 4 plus a 3.0 and 2.0 um latch in the sense amplifier
      - 231
      - 37.6
@@ -1308,15 +1342,26 @@ f5dec4f, with the sizes named.
      - 2.394
      - 620
      - 2.640
+   * - 7 (kept)
+     - 5 with the latch pull-downs back at 4 um
+     - 232
+     - 37.8
+     - 2.512
+     - 600
+     - 2.605
 
-Attempt 3 moved the share up by loading the row NAND, so the wordline rose
-53 ps later and access grew. Attempt 6 shortened the pulse but also the
+Attempt 5's smaller latch left the amplifier's offset sigma at 6.1 mV at
+ff on the output latch's load (sa_offset in ``signoff run`` at commit
+dee74de), over the 6 mV target, and pull-downs of 4 um brought it to
+5.4 mV for 0.11 pJ at tt, so attempt 7 was kept. Attempt 3 moved the
+share up by loading the row NAND, so the wordline rose 53 ps later and
+access grew. Attempt 6 shortened the pulse but also the
 replica's discharge, because rwl rose faster. Each stage from done to the
 wordline costs 67 to 86 ps at ss, -20 C (done to row_stop_b 86 ps, to wlb
 78 ps, to the wordline 67 ps), with 17 row drivers on the stop net and
 31 fF on the wordline, so the three stages come to about 230 ps and no
 sizing of these three gates reached 150 ps. With that fall, a 40% share
-needs a replica discharge of about 236 ps, which would add about 30 ps to
+needs a replica discharge of about 240 ps, which would add about 30 ps to
 access. The energy is spread over the bitline and sense-node restore
 (0.75 pJ), sae (0.41 pJ), the output latches with their 10 fF loads
 (0.49 pJ), the row drivers (0.17 pJ) and the rest of the timing block
