@@ -34,7 +34,8 @@ FIGURES = {
 def run(point, bench):
     label, corner, vdd, temp = point
     out = f"{OUT}/{bench}_{corner}_{vdd:g}_{temp:g}"
-    runs = simulate(bench, corner, out, at=[f"vdd={vdd:g}", f"temp={temp:g}"], samples=0)
+    runs = simulate(bench, corner, out, at=[f"vdd={vdd:g}", f"temp={temp:g}"], samples=0,
+                    rows_judged=False)
     if len(runs) != 1:
         raise SystemExit(f"{out}: {len(runs)} runs, expected one")
     figures = logged_figures(runs[0] / "run.log")

@@ -22,8 +22,12 @@ def commit():
     return head + ("+changes" if dirty else "")
 
 
-def simulate(bench, corner, out, at=(), samples=None, jobs=1):
-    """signoff sim of one bench; returns the run folders, sorted."""
+def simulate(bench, corner, out, at=(), samples=None, jobs=1, rows_judged=True):
+    """signoff sim of one bench; returns the run folders, sorted.
+
+    With rows_judged False a nonzero exit is let through, because signoff
+    also judges rows away from their own corners, and the caller reads
+    every figure it needs from the logs and fails on a missing one."""
     out = ROOT / out
     command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--out", str(out), "-j", str(jobs)]
     for point in at:
@@ -33,7 +37,7 @@ def simulate(bench, corner, out, at=(), samples=None, jobs=1):
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     (out / "sim.log").parent.mkdir(parents=True, exist_ok=True)
     (out / "sim.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
+    if result.returncode != 0 and rows_judged:
         raise SystemExit(f"signoff sim {bench} failed, see {out / 'sim.log'}")
     runs = sorted(path.parent for path in (out / "spec" / bench).glob("*/run.log"))
     if not runs:
