@@ -25,19 +25,19 @@ controller current. The runs are:
    * - R1
      - ``scripts/datasheet_runs.py -j 4`` (read_cycle and standby_leakage,
        no mismatch, at each point of the tables below)
-     - 98570c9
+     - 2c23177
    * - R2
      - ``signoff sim signoff/sram16x16.toml controller_flow --corner tt``
      - d09671b
    * - R3
      - ``signoff sim signoff/sram16x16.toml sa_noise --corner tt,ss,ff,sf,fs``
-     - 9e4298b
+     - c92b68e
    * - R4
      - ``.ci/run`` on a clean clone with an empty HOME (CI), which runs ``signoff run`` on both configurations
      - 4b121c5
    * - R5
      - ``make plots``
-     - 02cc1e8 for the margin plots, the read plot rerun at 19f6804, the
+     - 02cc1e8 for the margin plots, the read plot rerun at c92b68e, the
        supply plot at 98570c9 and the layout plot at 6eab8bf
 
 Block diagram
@@ -72,9 +72,11 @@ sg13g2_stdcell. Everything from launch to dout is transistors. When launch
 rises, precharge turns off and the selected wordline and the replica
 wordline rise together. Four replica cells pull the replica bitline down
 about four times faster than a cell pulls a data bitline, and a detector
-on it raises done. In a read, done ends the wordline and fires the 16
-sense amplifiers, whose output latches drive dout. In a write, done
-delayed by an inverter chain ends the write pulse. cycle_done then clears
+on it raises done. In a read, done ends the wordline through a stop input
+of every row driver and, at the same moment, fires the 16 sense
+amplifiers, whose output latches drive dout. The selected bitline stops
+about halfway down. In a write, done delayed by an inverter chain ends the
+write pulse. cycle_done then clears
 launch, and precharge restores the bitlines for the next cycle.
 
 Pins
@@ -194,64 +196,64 @@ conditions of the kit's compiled SRAM datasheets.
      - 1.2 V
      - 27 C
      - 1.524 ns
-     - 1.577 ns
-     - 2.74 ns
+     - 1.562 ns
+     - 2.86 ns
    * - Slow corner, cold
      - ss
      - 1.08 V
      - -20 C
-     - 2.455 ns
-     - 2.542 ns
-     - 4.17 ns
+     - 2.453 ns
+     - 2.512 ns
+     - 4.43 ns
    * - Slow corner, hot
      - ss
      - 1.08 V
      - 100 C
-     - 2.450 ns
-     - 2.542 ns
-     - 4.31 ns
+     - 2.448 ns
+     - 2.510 ns
+     - 4.55 ns
    * - Fast corner
      - ff
      - 1.32 V
      - 100 C
-     - 1.101 ns
-     - 1.140 ns
-     - 2.10 ns
+     - 1.103 ns
+     - 1.129 ns
+     - 2.15 ns
    * - Slow n, fast p
      - sf
      - 1.08 V
      - -20 C
-     - 1.947 ns
-     - 2.011 ns
-     - 3.39 ns
+     - 1.952 ns
+     - 1.998 ns
+     - 3.57 ns
    * - Fast n, slow p
      - fs
      - 1.08 V
      - 100 C
-     - 1.957 ns
-     - 2.022 ns
-     - 3.52 ns
+     - 1.953 ns
+     - 2.000 ns
+     - 3.65 ns
    * - Slow library
      - ss
      - 1.08 V
      - 125 C
-     - 2.446 ns
-     - 2.537 ns
-     - 4.34 ns
+     - 2.443 ns
+     - 2.505 ns
+     - 4.55 ns
    * - Typical library
      - tt
      - 1.2 V
      - 25 C
      - 1.523 ns
-     - 1.575 ns
-     - 2.73 ns
+     - 1.561 ns
+     - 2.86 ns
    * - Fast library
      - ff
      - 1.32 V
      - -40 C
-     - 1.014 ns
-     - 1.047 ns
-     - 1.84 ns
+     - 1.015 ns
+     - 1.039 ns
+     - 1.91 ns
 
 The specification's limit is 4.0 ns at the slow corner, 1.08 V, at both
 temperature ends. A write ends later than a read, because done is delayed
@@ -327,42 +329,42 @@ flow's estimate at 100 MHz with its default switching activity (R2).
      - Write, model
      - Controller, flow
    * - tt, 1.2 V, 27 C
-     - 2.625 pJ
+     - 2.605 pJ
      - 2.612 pJ
      - 1.735 pJ
      -
    * - ss, 1.08 V, -20 C
-     - 2.023 pJ
+     - 2.006 pJ
      - 2.018 pJ
      - 1.210 pJ
      -
    * - ff, 1.32 V, 100 C
-     - 3.442 pJ
+     - 3.465 pJ
      - 3.407 pJ
      - 2.671 pJ
      -
    * - sf, 1.08 V, -20 C
-     - 2.066 pJ
+     - 2.048 pJ
      - 2.061 pJ
      - 1.346 pJ
      -
    * - fs, 1.08 V, 100 C
-     - 2.149 pJ
+     - 2.144 pJ
      - 2.135 pJ
      - 1.375 pJ
      -
    * - Slow library, ss, 1.08 V, 125 C
-     - 2.075 pJ
+     - 2.057 pJ
      -
      -
      - 140 uW, 1.40 pJ a cycle
    * - Typical library, tt, 1.2 V, 25 C
-     - 2.626 pJ
+     - 2.603 pJ
      -
      -
      -
    * - Fast library, ff, 1.32 V, -40 C
-     - 3.290 pJ
+     - 3.286 pJ
      -
      -
      - 214 uW, 2.14 pJ a cycle
@@ -391,31 +393,31 @@ bitlines precharged, is what the specification limits (5 uA at ff,
      - Whole macro, idle
    * - tt, 1.2 V, 27 C
      - 8.1 nA
-     - 22.6 nA
+     - 25.6 nA
    * - ss, 1.08 V, -20 C
      - 0.41 nA
-     - 1.1 nA
+     - 1.3 nA
    * - ss, 1.08 V, 100 C
      - 11.1 nA
-     - 35.7 nA
+     - 38.7 nA
    * - ff, 1.32 V, 100 C
      - 741 nA
-     - 2,069 nA
+     - 2,221 nA
    * - sf, 1.08 V, -20 C
      - 1.2 nA
-     - 5.4 nA
+     - 6.1 nA
    * - fs, 1.08 V, 100 C
      - 235 nA
-     - 453 nA
+     - 452 nA
    * - Slow library, ss, 1.08 V, 125 C
      - 34.2 nA
-     - 111 nA
+     - 121 nA
    * - Typical library, tt, 1.2 V, 25 C
      - 7.6 nA
-     - 21.2 nA
+     - 24.1 nA
    * - Fast library, ff, 1.32 V, -40 C
      - 16.9 nA
-     - 41.8 nA
+     - 51.8 nA
 
 Margins under mismatch
 ----------------------
@@ -473,11 +475,11 @@ noise while it regenerates.
      - sf
      - fs
    * - Input-referred noise, rms
+     - 0.69 mV
+     - 0.64 mV
+     - 0.77 mV
      - 0.63 mV
-     - 0.58 mV
-     - 0.71 mV
-     - 0.58 mV
-     - 0.71 mV
+     - 0.77 mV
 
 Almost all of it is the kT/C of the floating bitlines, and it is about a
 tenth of the offset sigma and under 1% of the smallest split.

@@ -336,7 +336,7 @@ has its row (stage 323.1 ps). Every macro bench was run there once on the
 rebuilt timing, without mismatch, by ``signoff sim signoff/sram16x16.toml
 macro_function macro_corners read_cycle bitline_split standby_leakage
 write_pulse access_hazard --corner ff --at temp=-20 --samples 0`` at
-commit dee74de (run folders under build/fastcold).
+commit 745a5eb (run folders under build/fastcold2).
 
 .. list-table::
    :header-rows: 1
@@ -351,21 +351,21 @@ commit dee74de (run folders under build/fastcold).
      - 128 bits, unselected wordline peak 14 mV
      - 128 bits
    * - read_cycle
-     - access 1.046 ns (rise 1.021 ns), skew 2.33%, energy 3.156 pJ,
-       lowest selected bitline 650 mV, replica share 36.1%, wordline
+     - access 1.049 ns (rise 1.025 ns), skew 2.31%, energy 3.297 pJ,
+       lowest selected bitline 665 mV, replica share 36.3%, wordline
        down 101 ps after done, idle current 0.069 uA
      - access 4 ns, skew 15%, energy 4 pJ (at tt), floor 500 mV (at tt)
    * - bitline_split
-     - split 627.0 mV, sense-node split 383.1 mV, lowest bitline 658.7 mV
+     - split 604.3 mV, sense-node split 363.9 mV, lowest bitline 672.3 mV
      - 80 mV and 60 mV
    * - standby_leakage
      - 0.0223 uA
      - 5 uA (at 100 C)
    * - write_pulse
-     - slack 664.9 ps, shortest pulse 751.2 ps, slowest flip 85.7 ps
+     - slack 665.5 ps, shortest pulse 752.8 ps, slowest flip 86.6 ps
      - 0 ps (at sf and ss)
    * - access_hazard
-     - 192 bits, held dout movement 0.31%
+     - 192 bits, held dout movement 0.30%
      - 192 bits and 10%
 
 Every bench ran and every figure meets the limit of its row. The same
@@ -1248,8 +1248,8 @@ fs, 1.14 from largest to smallest, against bitline splits of 450 to
 549 mV. The isolation device cannot pass a bitline below about 0.8 V at
 ss (the sense node trails by 41 ps at 1.0 V and 73 ps at 0.8 V, then
 stops), which is what holds the sense-node split so even across corners. With mismatch the sense_split row's worst sample was
-273.8 mV (sf, sample 5) in the same signoff run, and the bitline_split row's
-378.8 mV (the same sample).
+255.2 mV (sf, sample 5) in the same signoff run, and the bitline_split row's
+360.7 mV (the same sample).
 
 Targets
 ~~~~~~~
@@ -1488,7 +1488,9 @@ kept one on commit dee74de.
      - Access 2.66 ns and skew 9.5%, under access_skew's 15%
    * - The detector's pull-up 1.30 um long instead of 0.13 um (kept)
      - read_cycle at tt (signoff's fault run) and ss, timed_model at tt
-     - Lowest selected bitline 6.9 mV at tt, caught by bitline_floor; the
+     - Lowest selected bitline 6.9 mV at tt (11.1 mV in signoff's fault
+       run at commit 745a5eb, with access 2.139 ns), caught by
+       bitline_floor; the
        model's access moved from 1.565 to 2.138 ns (36.6%) and the
        transistors' from 1.560 to 2.135 ns; at ss, -20 C access 3.26 ns
        and the replica share 21.1%

@@ -207,10 +207,10 @@ fix, the last column says so.
        drivers, the wordline's end is timed from done, and the write delay
        and cycle_done hang on a buffer of done.
      - read_cycle's edges at every corner it runs and the own row
-       bitline_floor (lowest selected bitline at tt at least 500 mV, 586 mV
-       in CI). The wordline now falls 231 ps after done at ss, -20 C and
-       with sae, the replica's share is 37.6% and the selected bitline
-       stops at 0.52 V; the 40% and 150 ps targets are missed after six
+       bitline_floor (lowest selected bitline at tt at least 500 mV, 600 mV
+       in CI). The wordline now falls 232 ps after done at ss, -20 C and
+       with sae, the replica's share is 37.8% and the selected bitline
+       stops at 0.53 V; the 40% and 150 ps targets are missed after seven
        recorded attempts (design notes, Read wordline ended by gate
        delays).
    * - The split row measures the bitlines, while the amplifier sees its
@@ -221,9 +221,9 @@ fix, the last column says so.
        shorter lag, and sa_offset on the real output latch with its
        bitlines settled.
      - The own row sense_split (bitline_split, worst of 8 samples at
-       every corner, at least 60 mV; @@sense_ci@@ in CI), and sa_offset on
-       the output latch with its bitlines settled (@@offset_ci@@ in CI).
-       Without mismatch the sense-node split spreads 1.13 across the five
+       every corner, at least 60 mV; 255.2 mV at sf in CI), and sa_offset on
+       the output latch with its bitlines settled (5.40 mV at ff in CI).
+       Without mismatch the sense-node split spreads 1.14 across the five
        corners (design notes, Read wordline ended by gate delays).
    * - sa_offset and sa_noise load the amplifier with ideal 2 fF
        capacitors, bitline_split and standby_leakage tie addr_l, din_l
@@ -318,5 +318,5 @@ fix, the last column says so.
        per-bit report, and setup and hold checks in the timed model.
      - access_hazard with the own rows hazard_bits (192 bits at ss and ff,
        -20 C) and hazard_hold (held dout movement at most 10% of vdd,
-       @@hold_ci@@ in CI). The setup and hold checks in the timed model
+       0.30% at ff, -20 C in CI). The setup and hold checks in the timed model
        and the datasheet's statement come with the datasheet step.
