@@ -28,7 +28,7 @@ def deck_supply(run):
 def main():
     jobs = int(sys.argv[1]) if len(sys.argv) > 1 else 1
     at = ["vdd=" + ",".join(f"{v:g}" for v in SUPPLIES), "temp=27"]
-    runs = simulate("read_cycle", "tt", OUT, at=at, samples=0, jobs=jobs)
+    runs = simulate("read_cycle", "tt", OUT, at=at, samples=0, jobs=jobs, rows_judged=False)
     points = []
     for run in runs:
         figures = logged_figures(run / "run.log")
