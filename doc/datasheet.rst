@@ -34,11 +34,11 @@ controller current. The runs are:
      - c92b68e
    * - R4
      - ``.ci/run`` on a clean clone with an empty HOME (CI), which runs ``signoff run`` on both configurations
-     - 4b121c5
+     - 2c23177
    * - R5
      - ``make plots``
      - 02cc1e8 for the margin plots, the read plot rerun at c92b68e, the
-       supply plot at 98570c9 and the layout plot at 6eab8bf
+       supply plot at a87c732 and the layout plot at 6eab8bf
 
 Block diagram
 -------------
@@ -258,7 +258,7 @@ conditions of the kit's compiled SRAM datasheets.
 The specification's limit is 4.0 ns at the slow corner, 1.08 V, at both
 temperature ends. A write ends later than a read, because done is delayed
 by the write chain: in the timed model's block runs at ss (R4) cycle_done
-falls 4.85 ns after the edge. The cycle time is 10 ns, the
+falls 4.97 ns after the edge. The cycle time is 10 ns, the
 specified clock. Shorter cycles were not simulated.
 
 Setup and hold times at the pins come from the routed controller's timing
@@ -330,28 +330,28 @@ flow's estimate at 100 MHz with its default switching activity (R2).
      - Controller, flow
    * - tt, 1.2 V, 27 C
      - 2.605 pJ
-     - 2.612 pJ
-     - 1.735 pJ
+     - 2.591 pJ
+     - 2.089 pJ
      -
    * - ss, 1.08 V, -20 C
      - 2.006 pJ
-     - 2.018 pJ
-     - 1.210 pJ
+     - 1.996 pJ
+     - 1.429 pJ
      -
    * - ff, 1.32 V, 100 C
      - 3.465 pJ
-     - 3.407 pJ
-     - 2.671 pJ
+     - 3.428 pJ
+     - 3.174 pJ
      -
    * - sf, 1.08 V, -20 C
      - 2.048 pJ
-     - 2.061 pJ
-     - 1.346 pJ
+     - 2.038 pJ
+     - 1.594 pJ
      -
    * - fs, 1.08 V, 100 C
      - 2.144 pJ
-     - 2.135 pJ
-     - 1.375 pJ
+     - 2.124 pJ
+     - 1.641 pJ
      -
    * - Slow library, ss, 1.08 V, 125 C
      - 2.057 pJ
@@ -444,15 +444,19 @@ mismatch models with fixed seeds.
      - ss, 1.08 V, -20 C, sample 4 of 4, schematic cell
    * - Write pulse less the mean plus 4 sigma flip time (own row)
      - at least 0 ps
-     - 1194 ps
-     - sf, 1.08 V, -20 C, sample 2 of 4, extracted
+     - 1047.6 ps
+     - sf, 1.08 V, -20 C, sample 1 of 4, extracted
    * - Bitline split at sae, worst sample
      - at least 80 mV
-     - 414.9 mV
-     - sf, 1.08 V, -20 C, sample 2 of 8, extracted
-   * - Sense amplifier offset sigma, untrimmed
+     - 360.7 mV
+     - sf, 1.08 V, -20 C, sample 5 of 8, extracted
+   * - Sense-node split at sae, worst sample (own row)
+     - at least 60 mV
+     - 255.2 mV
+     - sf, 1.08 V, -20 C, sample 5 of 8, extracted
+   * - Sense amplifier offset sigma, untrimmed, on the output latch's load
      - at most 12 mV
-     - 5.35 mV
+     - 5.40 mV
      - ff, 20 samples, schematic amplifier
 
 The distributions behind the read SNM and the write margin are plotted
@@ -482,7 +486,7 @@ noise while it regenerates.
      - 0.77 mV
 
 Almost all of it is the kT/C of the floating bitlines, and it is about a
-tenth of the offset sigma and under 1% of the smallest split.
+seventh of the offset sigma and under 1% of the smallest sense-node split.
 
 Area
 ----
@@ -506,7 +510,7 @@ Limits of use
 The macro is specified for 1.08 to 1.32 V and -20 to 100 C at a 100 MHz
 clock. At 0.9 V and tt, outside that range, the checkerboard and its
 inverse still read correctly on words 0, 5, 10 and 15 (the stretch row,
-R4), and a read takes 3.29 ns (R5).
+R4), and a read takes 3.27 ns (R5).
 
 Timed model
 -----------
@@ -531,29 +535,29 @@ macro on transistors, from the CI run (R4):
      - Error
      - Limit
    * - tt
-     - 1.584 ns
-     - 1.578 ns
-     - 0.36%
+     - 1.571 ns
+     - 1.565 ns
+     - 0.38%
      - 10%
    * - ss
-     - 2.562 ns
-     - 2.552 ns
-     - 0.40%
-     - 10%
-   * - ff
-     - 1.139 ns
-     - 1.137 ns
-     - 0.17%
-     - 10%
-   * - sf
-     - 2.028 ns
-     - 2.020 ns
+     - 2.538 ns
+     - 2.528 ns
      - 0.41%
      - 10%
+   * - ff
+     - 1.130 ns
+     - 1.128 ns
+     - 0.15%
+     - 10%
+   * - sf
+     - 2.019 ns
+     - 2.008 ns
+     - 0.53%
+     - 10%
    * - fs
-     - 2.028 ns
-     - 2.018 ns
-     - 0.48%
+     - 2.010 ns
+     - 2.001 ns
+     - 0.44%
      - 10%
 
 Comparison with the kit's compiled SRAM
@@ -575,19 +579,19 @@ word, and our leakage is the whole macro's idle current times the supply.
      - sram16x16, 1.2 V, 25 C
      - Kit 256 x 8, 1.2 V, 25 C
    * - Clock to dout
-     - 2.54 ns
+     - 2.51 ns
      - 5.03 ns
-     - 1.58 ns
+     - 1.56 ns
      - 3.00 ns
    * - Energy a bit read
-     - 0.130 pJ
+     - 0.129 pJ
      - 1.38 pJ
-     - 0.164 pJ
+     - 0.163 pJ
      - 1.66 pJ
    * - Leakage a bit
-     - 0.47 nW
+     - 0.51 nW
      - 0.080 nW
-     - 0.099 nW
+     - 0.113 nW
      - 0.012 nW
    * - Area a bit
      - 5.7 um2, array only
@@ -599,7 +603,7 @@ The kit's figures are typed in from its datasheet (clock to data out 5.03
 and 3.00 ns, 11.06 and 13.29 pJ a cycle, 163.3 and 24.75 nW of leakage,
 17,546.88 um2). Ours leave out the controller's energy and area. The short
 wordlines and bitlines of a 16 by 16 array make our access and energy far
-smaller. Our leakage a bit is six to eight times the kit's. The array
+smaller. Our leakage a bit is six to nine times the kit's. The array
 alone is two to three times the kit's whole macro a bit, as the design
 review found, because the cell's pull-down and access devices are at the
 minimum length of 0.13 um, and the periphery's wide drivers for only 256

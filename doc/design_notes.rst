@@ -1180,7 +1180,7 @@ temp=-20 --samples 0`` at the same commit (ff):
      - 2.041
      - 3.297
 
-The wordline now falls with sae (2 ps apart at ss, -20 C), so the
+The wordline now falls with sae (1 ps apart at ss, -20 C), so the
 bitlines stop moving as the amplifier fires. The selected bitline stops
 above 0.5 V at every corner instead of near ground, and the read energy at
 tt fell from 2.63 to 2.61 pJ. Access at ss went from 2.54 to 2.51 ns.
@@ -1220,7 +1220,7 @@ their split is lost behind the isolation devices.
 We looked at the second read's waveforms at ss, -20 C and at ff, 1.32 V,
 -20 C (copies of those runs with a ``write`` of the timing nets, the
 sense nodes and the output latch's nodes of column 0). At ss, sae rises
-233 ps after done and 2 ps after the wordline's fall, sa0 falls through
+233 ps after done and 1 ps after the wordline's fall, sa0 falls through
 mid-rail 83 ps after sae and dout0 falls 391 ps after it through the
 latch's reset inverter, NAND, pull-up and buffer, which sets access. bl0
 stops at 0.54 V and blb0 dips from 1.12 to 1.02 V as the latch kicks back

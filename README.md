@@ -55,8 +55,9 @@ when the cycle is done. Everything from the launch to dout is transistors.
 The macro's datasheet, for a chip integrator, is [doc/datasheet.rst](doc/datasheet.rst).
 
 All figures below come from one CI run: `.ci/run` on a clean clone of
-commit 4b121c5 with an empty HOME, started 2026-12-26 12:49 UTC on this
-machine's 8 cores with nothing else running. The macro benches simulate
+commit 2c23177 with an empty HOME and the locked limits beside it,
+started 2026-12-26 18:07 UTC on this machine's 8 cores with nothing else
+running. The macro benches simulate
 the drawn array as extracted by Magic (capacitance only) under the
 schematic periphery, with the controller in d_cosim. The cell,
 sense-amplifier and offset benches simulate those blocks' schematics,
@@ -66,39 +67,50 @@ controller rows come from Icarus and the stock flow.
 
 | Row | Limit | Result | Worst corner | Source |
 |---|---|---|---|---|
-| Read access, clock edge to valid data | at most 4.0 ns | 2.54 ns | ss, 1.08 V, 100 C | extracted array |
+| Read access, clock edge to valid data | at most 4.0 ns | 2.51 ns | ss, 1.08 V, -20 C | extracted array |
 | Read SNM, mean minus 4 sigma | at least 50 mV | 114.6 mV | ff, 1.08 V, 100 C, sample 4 | schematic cell |
 | Write margin, mean minus 4 sigma | at least 100 mV | 215.2 mV | ss, 1.08 V, -20 C, sample 4 | schematic cell |
-| Bitline split at sae, worst sample | at least 80 mV | 414.9 mV | sf, 1.08 V, -20 C, sample 2 | extracted array |
-| Sense-amplifier offset sigma | at most 12 mV | 5.35 mV | ff, 20 samples | schematic amplifier |
+| Bitline split at sae, worst sample | at least 80 mV | 360.7 mV | sf, 1.08 V, -20 C, sample 5 | extracted array |
+| Sense-amplifier offset sigma, on the output latch's load | at most 12 mV | 5.40 mV | ff, 20 samples | schematic amplifier |
 | Array standby leakage | at most 5 uA | 0.74 uA | ff, 1.32 V, 100 C | extracted array, in both configurations |
-| Read energy per access | at most 4 pJ | 2.63 pJ | tt, 1.2 V, 27 C | extracted array |
+| Read energy per access | at most 4 pJ | 2.61 pJ | tt, 1.2 V, 27 C | extracted array |
 | All 16 words, checkerboard and inverse | 512 bits | 512 | tt | extracted array |
 | Words 0, 5, 10 and 15 at every corner | 128 bits | 128 | all five corners | extracted array |
 | Stretch: words 0, 5, 10 and 15 at 0.9 V | 128 bits | 128 | tt, 0.9 V | extracted array |
-| Timed model against transistors, read access | at most 10% | 0.48% | fs | model and extracted array |
+| Timed model against transistors, read access | at most 10% | 0.53% | sf | model and extracted array |
 | Controller bench, failures | 0 | 0 | | RTL and model in Icarus |
 | Controller reset, unknown output bits | 0 | 0 | | RTL in Icarus |
 | Controller routing violations | 0 | 0 | | stock flow |
 | Controller slack, slow library, 5% derate | at least 0 ns | 0.163 ns | setup | stock flow |
 | Controller slack, fast library, 5% derate | at least 0 ns | 0.195 ns | hold | stock flow |
-| Write pulse less mean plus 4 sigma flip time (own row) | at least 0 ps | 1194 ps | sf, 1.08 V, -20 C, sample 2 | extracted array |
-| Rise and fall access apart (own row) | at most 15% | 3.58% | ss, 1.08 V, 100 C | extracted array |
+| Sense-node split at sae, worst sample (own row) | at least 60 mV | 255.2 mV | sf, 1.08 V, -20 C, sample 5 | extracted array |
+| Write pulse less mean plus 4 sigma flip time (own row) | at least 0 ps | 1047.6 ps | sf, 1.08 V, -20 C, sample 1 | extracted array |
+| Rise and fall access apart (own row) | at most 15% | 2.46% | ss, 1.08 V, 100 C | extracted array |
+| Access hazards, bits read correctly (own row) | 192 bits | 192 | ss and ff, -20 C | extracted array |
+| Held dout movement over the access hazards (own row) | at most 10% of vdd | 0.30% | ff, 1.32 V, -20 C | extracted array |
+| Lowest selected bitline in a read (own row) | at least 500 mV | 600 mV | tt, 1.2 V, 27 C | extracted array |
 
-The same run gave read access of 2.54 ns at ss, -20 C too (2.5415
-against 2.5425 ns at 100 C). All four planted faults were caught: the
-cell's pull-down and access widths swapped took the read SNM to -12.2 mV
-at ff, 100 C; rbl without its via failed lvs; the address register
-loading while ce is low gave 2924 failures in controller_bench; and sae
-and cycle_done swapped at the timing block's instance in sram_periphery
-put the transistor access 29.1 to 32.7% away from the model, so
-model_agreement failed at every corner. The tests printed 214 passed, 0
-failed. The verdicts were `SIGNOFF PASS` for both configurations. The
-clone had no copy of the locked limits beside it, so signoff's lock check
-read N/A there, and `signoff lock` in the project's checkout passes.
-signoff/pending holds two items that no row judges yet, the circuit fault
-that must move a figure of the model and the column slice with its locked
-row.
+The same run gave read access of 2.51 ns at ss, 100 C too (2.5096
+against 2.5120 ns at -20 C). In its second read at ss, -20 C the
+wordline fell 232 ps after done and 1 ps before sae, the replica's
+discharge was 37.8% of the wordline pulse and the selected bitline
+stopped at 535 mV (600 mV at tt). All five planted faults were caught:
+the cell's pull-down and access widths swapped took the read SNM to
+-12.2 mV at ff, 100 C; rbl without its via failed lvs; the address
+register loading while ce is low gave 2924 failures in controller_bench;
+sae and cycle_done swapped at the timing block's instance in
+sram_periphery put the transistor access 31.3 to 33.8% away from the
+model, so model_agreement failed at every corner; and the detector's
+pull-up written 1.30 um long took the lowest selected bitline at tt to
+11.1 mV against bitline_floor's 500 mV, with the model's own access
+moving with the macro's (design notes, Circuit fault that moves the
+model). The tests printed 229 passed, 0 failed. The verdicts were
+`SIGNOFF PASS` for both configurations, with the lock check passing.
+signoff/pending holds the column slice with its locked row, which no row
+judges yet, the four design targets of the read timing that were missed
+after their recorded attempts (replica share, wordline stop after done,
+read energy and access), and the growth of the simulation total beyond
+the hazard rows' own runs (Run time, below).
 
 ### Run time
 
@@ -108,47 +120,59 @@ its log (printed by scripts/run_times.py at the end of CI):
 
 | Configuration | Bench | Runs | Mean a run | Longest run |
 |---|---|---|---|---|
-| sram16x16 | macro_function | 1 | 1009 s | 1009 s |
-| sram16x16 | macro_corners | 6 | 200 s | 216 s |
-| sram16x16 | write_pulse | 8 | 118 s | 131 s |
-| sram16x16 | timed_model | 5 | 87 s | 105 s |
-| sram16x16 | timed_model, fault rerun | 5 | 86 s | 96 s |
-| sram16x16 | controller_flow | 1 | 72 s | 72 s |
-| sram16x16 | read_cycle | 3 | 61 s | 72 s |
-| sram16x16 | bitline_split | 40 | 19 s | 24 s |
-| sram16x16 | standby_leakage | 1 | 16 s | 16 s |
-| sram16x16 | write_margin | 4 | 10 s | 11 s |
-| sram16x16 | read_snm | 40 | 6 s | 7 s |
-| sram16x16 | read_snm, fault rerun | 40 | 6 s | 8 s |
-| sram16x16 | sa_offset | 100 | 2 s | 2 s |
+| sram16x16 | macro_function | 1 | 1123 s | 1123 s |
+| sram16x16 | access_hazard | 2 | 272 s | 280 s |
+| sram16x16 | macro_corners | 6 | 222 s | 227 s |
+| sram16x16 | write_pulse | 8 | 121 s | 130 s |
+| sram16x16 | timed_model | 5 | 85 s | 94 s |
+| sram16x16 | timed_model, fault rerun | 5 | 147 s | 166 s |
+| sram16x16 | read_cycle | 3 | 54 s | 57 s |
+| sram16x16 | read_cycle, fault rerun | 1 | 67 s | 67 s |
+| sram16x16 | controller_flow | 1 | 57 s | 57 s |
+| sram16x16 | bitline_split | 40 | 19 s | 23 s |
+| sram16x16 | standby_leakage | 1 | 17 s | 17 s |
+| sram16x16 | write_margin | 4 | 9 s | 10 s |
+| sram16x16 | read_snm | 40 | 5 s | 8 s |
+| sram16x16 | read_snm, fault rerun | 40 | 10 s | 11 s |
+| sram16x16 | sa_offset | 100 | 2 s | 4 s |
 | sram16x16 | controller_bench, controller_reset, and the bench's fault rerun | 1 each | 0 s | 0 s |
-| sram_array | standby_leakage | 1 | 11 s | 11 s |
+| sram_array | standby_leakage | 1 | 8 s | 8 s |
 
-The simulation runs add up to 95 minutes. `make check` took
-26.8 minutes, and the whole CI run 26 minutes by its own clock. The
+The simulation runs add up to 118 minutes. `make check` took
+31.6 minutes, and the whole CI run 31 minutes by its own clock. The
 largest process peaked at 591 MB resident (GNU time over `make check`,
 which reports the largest single descendant). macro_function, one run of
 64 cycles on a single core, sets the wall time. The job counts follow
 `nproc`.
 
-The same CI was run on clean clones of two earlier commits just before,
-one after the other on the same machine, with nothing else running. The
-simulation total is the sum over every run that scripts/run_times.py
-times, here in seconds from the same file times:
+Just before it, the same CI ran on a clean clone of a3a84b0, the previous
+landing, on the same machine with nothing else running. The simulation
+total is the sum over every run that scripts/run_times.py times, here in
+seconds from the same file times. The earlier rows are from the same day
+and machine:
 
 | Commit | What it is | Simulation total | CI run |
 |---|---|---|---|
 | 1f97796 | the finished macro on the first drawn array | 116.5 min (6,988 s) | 31.7 min |
-| 0e6096d | the final array, the previous landing | 104.5 min (6,272 s) | 27.5 min |
+| 0e6096d | the final array | 104.5 min (6,272 s) | 27.5 min |
 | 4b121c5 | read_cycle's 500 ps step cap and trapezoidal integration in macro_corners | 95.1 min (5,704 s) | 26.9 min |
+| a3a84b0 | the previous landing, the benches of 4b121c5 | 95.9 min (5,752 s) | 25.8 min |
+| 2c23177 | the read timing rebuilt, with the access-hazard rows and the detector fault | 117.6 min (7,058 s) | 31.6 min |
 
-The total is 0.82 of 1f97796's and 0.91 of the previous landing's. A
-later CI run of the same benches on the same 8 cores (clean clone of
-8aff245, which changes only documents) totalled 100 minutes, so the
-machine spreads by about 5% from run to run, half the margin to the
-previous landing. The aim was 0.7 of 1f97796's and is not reached. The trials behind these
-settings, and why the others did not stay, are in doc/design_notes.rst
-(Run cost of the macro benches).
+The total grew by 1,306 s, and the hazard rows' own two runs account for
+543 s of it, so 763 s more than they allow. Bench by bench against
+a3a84b0: the periphery fault's five timed_model reruns took 342 s more,
+of which 329 s is the time each of four reruns waited for a free core
+after signoff had written its command (its command file 74 to 89 s older
+than the first file the run itself wrote), while the cell fault's 40
+read_snm reruns and the detector fault's rerun ran. The read_snm reruns themselves took 196 s more (10 against 5 s a
+run), macro_function 143 s, the new fault's read_cycle rerun 67 s,
+write_pulse 52 s, sa_offset on the output latch 45 s (a 1.26 median
+ratio of one deck against the old, from `farm-bench --vs`) and
+macro_corners 42 s, and the other benches 125 s less. The faults are now
+listed with the longest reruns first (commit a87c732), so that the
+timed_model reruns are not left waiting. The growth beyond the hazard
+rows is not paid for in this measurement, and signoff/pending says so.
 
 On 2 cores, `HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` on a clean
 clone of commit 1d48a8d (the benches of 4b121c5 with the documents of its
@@ -266,15 +290,15 @@ Edges are in ns after the clock edge.
 
 | Corner | Model access | Macro access | Error | Model launch, wordline, sae | Macro launch, wordline, sae | Model read energy | Macro read energy | Model write energy |
 |---|---|---|---|---|---|---|---|---|
-| tt | 1.584 ns | 1.578 ns | 0.36% | 0.474, 0.953, 1.302 | 0.474, 0.949, 1.296 | 2.612 pJ | 2.604 pJ | 1.735 pJ |
-| ss | 2.562 ns | 2.552 ns | 0.40% | 0.747, 1.520, 2.078 | 0.746, 1.513, 2.068 | 2.018 pJ | 2.015 pJ | 1.210 pJ |
-| ff | 1.139 ns | 1.137 ns | 0.17% | 0.341, 0.686, 0.946 | 0.342, 0.684, 0.944 | 3.407 pJ | 3.402 pJ | 2.671 pJ |
-| sf | 2.028 ns | 2.020 ns | 0.41% | 0.590, 1.216, 1.668 | 0.586, 1.209, 1.660 | 2.061 pJ | 2.056 pJ | 1.346 pJ |
-| fs | 2.028 ns | 2.018 ns | 0.48% | 0.598, 1.213, 1.660 | 0.596, 1.206, 1.651 | 2.135 pJ | 2.129 pJ | 1.375 pJ |
+| tt | 1.571 ns | 1.565 ns | 0.38% | 0.474, 0.980, 1.333 | 0.474, 0.976, 1.327 | 2.591 pJ | 2.579 pJ | 2.089 pJ |
+| ss | 2.538 ns | 2.528 ns | 0.41% | 0.747, 1.559, 2.133 | 0.746, 1.553, 2.123 | 1.996 pJ | 1.991 pJ | 1.429 pJ |
+| ff | 1.130 ns | 1.128 ns | 0.15% | 0.341, 0.709, 0.967 | 0.342, 0.707, 0.964 | 3.428 pJ | 3.422 pJ | 3.174 pJ |
+| sf | 2.019 ns | 2.008 ns | 0.53% | 0.590, 1.247, 1.706 | 0.586, 1.240, 1.697 | 2.038 pJ | 2.031 pJ | 1.594 pJ |
+| fs | 2.010 ns | 2.001 ns | 0.44% | 0.598, 1.251, 1.704 | 0.596, 1.244, 1.695 | 2.124 pJ | 2.120 pJ | 1.641 pJ |
 
-On the final array rwl rises within about 1 ps of the selected wordline
-(read_cycle in the CI run above: 0.951 against 0.952 ns at tt and 1.513
-against 1.514 ns at ss, -20 C). On the array before it was made final,
+On the final array rwl rises within about 2 ps of the selected wordline
+(read_cycle in the CI run above: 0.977 against 0.978 ns at tt and 1.549
+against 1.552 ns at ss, -20 C). On the array before it was made final,
 read from the waveforms of a timed_model run at commit a028803, sae rose
 over 141 ps (tt) to 200 ps (ss) from 10 to 90% into its 16 amplifiers and
 latches, the block runs reproduced that edge (140 and 200 ps), and the
@@ -284,9 +308,14 @@ at ss, so they set SAE_TO_DOUT_NS.
 The planted fault periphery_timing_slip swaps sae and cycle_done in the
 port list of the timing block's instance in sram_periphery, which hangs
 the 16 sense amplifiers and output latches on the small cycle_done
-inverter. In the CI run the macro read then took 2.305 ns at tt, 3.806 ns
-at ss, 1.606 ns at ff, 2.899 ns at sf and 2.954 ns at fs while the model
-did not move, and model_agreement failed at all five corners.
+inverter. In the CI run the macro read then took 2.339 ns at tt, 3.837 ns
+at ss, 1.645 ns at ff, 2.966 ns at sf and 2.983 ns at fs while the model
+did not move, and model_agreement failed at all five corners. The fault
+detector_pullup_length, a 1.30 um long pull-up in rbl_detector, is in a
+block that the timing run holds, so it moves the model with the macro:
+on a copy of commit dee74de the model's access at tt went from 1.565 to
+2.138 ns and the macro's from 1.560 to 2.135 ns. bitline_floor catches
+it in one read_cycle run.
 
 ## Getting started
 
