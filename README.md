@@ -158,6 +158,7 @@ and machine:
 | 4b121c5 | read_cycle's 500 ps step cap and trapezoidal integration in macro_corners | 95.1 min (5,704 s) | 26.9 min |
 | a3a84b0 | the previous landing, the benches of 4b121c5 | 95.9 min (5,752 s) | 25.8 min |
 | 2c23177 | the read timing rebuilt, with the access-hazard rows and the detector fault | 117.6 min (7,058 s) | 31.6 min |
+| 72f4b79 | the same benches with the faults' longest reruns first, and documents | 110.3 min (6,616 s) | 29.3 min |
 
 The total grew by 1,306 s, and the hazard rows' own two runs account for
 543 s of it, so 763 s more than they allow. Bench by bench against
@@ -170,9 +171,24 @@ run), macro_function 143 s, the new fault's read_cycle rerun 67 s,
 write_pulse 52 s, sa_offset on the output latch 45 s (a 1.26 median
 ratio of one deck against the old, from `farm-bench --vs`) and
 macro_corners 42 s, and the other benches 125 s less. The faults are now
-listed with the longest reruns first (commit a87c732), so that the
-timed_model reruns are not left waiting. The growth beyond the hazard
-rows is not paid for in this measurement, and signoff/pending says so.
+listed with the longest reruns first (commit a87c732). In the CI run of
+72f4b79 that followed, on the same machine with nothing else running, the
+total was 6,616 s, 864 s over a3a84b0's, 342 s more than the hazard
+rows' own 522 s.
+
+The file times show why the fault reruns still count double. With four
+faults, signoff runs each fault's reruns one after the other while it
+has already written the next one's deck or command, so each rerun's wait
+for its predecessor counts as its own time (in 72f4b79's run, four
+timed_model reruns waited 70 to 89 s each and every read_snm rerun about
+5 s). With three faults in a3a84b0 they ran two at a time. Since commit
+@@RT@@ scripts/run_times.py also prints the total from each log's
+creation, when the tool starts writing it, to its last write, which
+leaves the waits out (GNU stat's birth time). Measured that way from the
+same files, a3a84b0 took 5,744 s, 2c23177 6,533 s and 72f4b79 6,124 s,
+so 72f4b79 is 380 s over the previous landing against the hazard rows'
+521 s. By the deck-to-log total that CI has printed so far, the growth
+is 342 s beyond them, so signoff/pending keeps the item.
 
 On 2 cores, `HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` on a clean
 clone of commit 1d48a8d (the benches of 4b121c5 with the documents of its
