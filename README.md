@@ -182,7 +182,7 @@ has already written the next one's deck or command, so each rerun's wait
 for its predecessor counts as its own time (in 72f4b79's run, four
 timed_model reruns waited 70 to 89 s each and every read_snm rerun about
 5 s). With three faults in a3a84b0 they ran two at a time. Since commit
-@@RT@@ scripts/run_times.py also prints the total from each log's
+b510516 scripts/run_times.py also prints the total from each log's
 creation, when the tool starts writing it, to its last write, which
 leaves the waits out (GNU stat's birth time). Measured that way from the
 same files, a3a84b0 took 5,744 s, 2c23177 6,533 s and 72f4b79 6,124 s,
