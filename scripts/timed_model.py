@@ -284,12 +284,12 @@ def write_array_cuts(netlist, folder):
     return bitline_cap
 
 
-def write_macro_state(folder):
-    """The checkerboard's initial states and cell probes, with the paths into
+def write_macro_state(folder, pattern="checkerboard"):
+    """A pattern's initial states and the cell probes, with the paths into
     the array rewritten to the extracted array's flat node names."""
     flat = re.compile(r"xarray\.(xr[0-9]+c[0-9]+)\.(q|qb)\b")
     text = ""
-    for part in ("checkerboard.ic", "cells_probe.inc"):
+    for part in (f"{pattern}.ic", "cells_probe.inc"):
         source = (ROOT / "benches" / "state" / part).read_text()
         rewritten, count = flat.subn(r"xarray.\1_\2", source)
         if count < 2 * ROWS * BITS:
@@ -315,10 +315,12 @@ def log_problems(text):
     return [line for line in text.splitlines() if bad.search(line)]
 
 
-def run_deck(template, name, folder, header, netlist):
-    """Fills in a deck's paths and runs it in ngspice. Any error voids the run."""
+def run_deck(template, name, folder, header, netlist, values=None):
+    """Fills in a deck's paths and any other values and runs it in ngspice.
+    Any error voids the run."""
     text = Path(template).read_text()
-    for token, value in (("$HEADER", header), ("$NETLIST", netlist), ("$DIR", folder), ("$ROOT", ROOT)):
+    tokens = {"$HEADER": header, "$NETLIST": netlist, "$DIR": folder, "$ROOT": ROOT, **(values or {})}
+    for token, value in tokens.items():
         text = text.replace(token, str(value))
     deck = folder / f"{name}.sp"
     log = folder / f"{name}.log"
