@@ -54,7 +54,6 @@ module sram16x16_model #(
 
   localparam real ACCESS_NS = CONTROLLER_NS + LAUNCH_TO_WORDLINE_NS + WORDLINE_TO_SAE_NS + SAE_TO_DOUT_NS;
 
-  localparam real WORDLINE_NS   = CONTROLLER_NS + LAUNCH_TO_WORDLINE_NS;
   localparam real READ_DONE_NS  = CONTROLLER_NS + LAUNCH_TO_READ_DONE_NS;
   localparam real WRITE_DONE_NS = CONTROLLER_NS + LAUNCH_TO_WRITE_DONE_NS;
   localparam real DOUT_AFTER_DONE_NS = ACCESS_NS > READ_DONE_NS ? ACCESS_NS - READ_DONE_NS : 0.0;
@@ -100,12 +99,10 @@ module sram16x16_model #(
   logic        cycle_write;
   logic [3:0]  cycle_address;
   logic [15:0] cycle_data;
-  realtime     cycle_start;
   bit          cycle_cut;
 
   always begin
     @(posedge launch);
-    cycle_start   = $realtime;
     cycle_write   = we_l;
     cycle_address = addr_l;
     cycle_data    = din_l;
@@ -140,10 +137,14 @@ module sram16x16_model #(
       cycle_done = 1'b1;
       @(negedge launch);
       #(CLEAR_TO_DONE_LOW_NS) cycle_done = 1'b0;
-    end else if (cycle_write && $realtime - cycle_start > WORDLINE_NS) begin
-      // A write cut short once its wordline was up leaves the word unknown.
-      // A read cut short never fires sae, so dout holds.
-      memory[cycle_address] = 'x;
+    end else begin
+      // In the macro rst_n reaches launch only after the controller's delay,
+      // and once the replica bitline falls the access ends whether launch has
+      // cleared or not, so a cut access may or may not have taken place.
+      if (cycle_write)
+        memory[cycle_address] = 'x;
+      else
+        dout = 'x;
     end
   end
 

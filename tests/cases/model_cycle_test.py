@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""The timed model's cycle in Icarus: dout, cycle_done and a write cut by reset."""
+"""The timed model's cycle in Icarus: dout, cycle_done and accesses cut by reset."""
 import subprocess
 import tempfile
 from pathlib import Path
@@ -50,14 +50,32 @@ module model_cycle;
     #4 $display("test model_dout_holds: %s", dout === 16'h1234 ? "pass" : "fail");
     $display("test model_energy: %s", dut.energy_pj == 2.0 + 3.0 + 3.0 ? "pass" : "fail");
 
-    // a write cut by reset once its wordline is up leaves the word unknown,
-    // and the cut read before it leaves dout alone
+    // a reset inside a write leaves the word unknown, before its wordline too
     cycle(1, 1, 5, 16'h9abc);
     #0.5 rst_n = 0;
     #4.5 rst_n = 1;
     cycle(1, 0, 5, 0);
     cycle(0, 0, 5, 0);
     $display("test model_cut_write: %s", dout === 16'hxxxx ? "pass" : "fail");
+    cycle(1, 1, 6, 16'h1357);
+    cycle(1, 1, 6, 16'h2468);
+    #0.05 rst_n = 0;
+    #4.95 rst_n = 1;
+    cycle(1, 0, 6, 0);
+    cycle(0, 0, 6, 0);
+    $display("test model_early_cut_write: %s", dout === 16'hxxxx ? "pass" : "fail");
+
+    // a reset inside a read leaves dout unknown, and one after its end does not
+    cycle(1, 0, 4, 0);
+    cycle(1, 0, 3, 0);
+    #0.05 rst_n = 0;
+    #4.95 rst_n = 1;
+    $display("test model_cut_read: %s", dout === 16'hxxxx ? "pass" : "fail");
+    cycle(1, 0, 4, 0);
+    cycle(1, 0, 3, 0);
+    #1.5 rst_n = 0;
+    #3.5 rst_n = 1;
+    $display("test model_reset_after_read: %s", dout === 16'h1234 ? "pass" : "fail");
     $finish;
   end
 endmodule

@@ -280,9 +280,15 @@ same corner, each between two crossings of half the supply:
 
 cycle_done rises LAUNCH_TO_READ_DONE_NS or LAUNCH_TO_WRITE_DONE_NS after
 launch, when a write is stored, and stays high for CLEAR_TO_DONE_LOW_NS.
-dout holds through writes, ce-low cycles and resets and is unknown until
-the first read. A write that a reset cuts short once its wordline is up
-leaves its word unknown. Each cycle adds READ_ENERGY_PJ or WRITE_ENERGY_PJ
+dout holds through writes and ce-low cycles and is unknown until the
+first read. When rst_n falls between an enabled clock edge and the end of
+that access (cycle_done rising), the model makes the access's outcome
+unknown: dout after a read, and the addressed word after a write. In the
+macro rst_n reaches launch only through the controller, and once the
+replica bitline has started to fall the access ends whether launch has
+cleared or not, so a read or a write that a reset cuts may still take
+place. A reset outside an access changes neither dout nor the array.
+Each cycle adds READ_ENERGY_PJ or WRITE_ENERGY_PJ
 to the model's `energy_pj`. Without a parameter file the model takes the
 typical corner's figures, and a build names a corner's file with
 `-DSRAM16X16_CORNER="file"`.
