@@ -25,8 +25,10 @@ vvss vss 0 0
 .save v(xperiphery.sab0) v(xperiphery.sab1) v(xperiphery.sab2) v(xperiphery.sab3) v(xperiphery.sab4) v(xperiphery.sab5) v(xperiphery.sab6) v(xperiphery.sab7)
 .save v(xperiphery.sab8) v(xperiphery.sab9) v(xperiphery.sab10) v(xperiphery.sab11) v(xperiphery.sab12) v(xperiphery.sab13) v(xperiphery.sab14) v(xperiphery.sab15)
 
-* launch from a flop-like source, the controller's typical output resistance
-vlaunch launch_source 0 pwl(0 0 2n 0 2.1n {vdd} 6n {vdd} 6.1n 0)
+* launch from a flop-like source, the controller's typical output resistance.
+* At ss, -20 C (sample 1) the wordline is down at 3.44 ns, and the bitlines
+* are back at vdd 0.6 ns after launch falls.
+vlaunch launch_source 0 pwl(0 0 2n 0 2.1n {vdd} 4.5n {vdd} 4.6n 0)
 rlaunch launch_source launch 2.7k
 
 * word 0, read, every pin through the same output resistance
@@ -57,7 +59,7 @@ rdin15 din_source din_l15 2.7k
 
 .control
 set project_root = $ROOT
-tran 10p 8n 0 50p uic
+tran 10p 5.5n 0 50p uic
 let split_vdd = v(vdd)[0]
 let split_big = 1e308 * 10
 
@@ -109,10 +111,10 @@ let low_blb = vector(16) * 0
 let split_column = 0
 while split_column lt 16
   let split_now = split_big - split_big
-  meas tran split_now min v(bl$&split_column) from=$&low_from to=8n
+  meas tran split_now min v(bl$&split_column) from=$&low_from to=5.5n
   let low_bl[split_column] = split_now
   let split_now = split_big - split_big
-  meas tran split_now min v(blb$&split_column) from=$&low_from to=8n
+  meas tran split_now min v(blb$&split_column) from=$&low_from to=5.5n
   let low_blb[split_column] = split_now
   let split_column = split_column + 1
 end
