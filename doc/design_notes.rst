@@ -1060,6 +1060,16 @@ figures are those that their commits give.
      - 0.23, 0.13, 0.08 (tt)
      - stage 0.96, 3.6 and 10.9 ps longer at tt (0.96, 3.5 and 4.5 ps with trtol=1), where reltol=5e-4 moves it 0.004 ps
      - no
+   * - Launch falling at 4.5 instead of 6 ns and the run ending at 5.5 instead of 8 ns, on commit 036ce44 (62e9274)
+     - bitline_split (ss, sample 1, and the whole bench)
+     - not counted, 0.82 of the run time (median of three runs of each, side by side)
+     - split_mv and sense_split_mv the same in all 40 runs; bitline_low_mv, which no row judges, within 0.82 mV at ff and fs, 100 C
+     - yes
+   * - Trapezoidal integration and a 1 ns step cap instead of gear and 500 ps, in the new reset_cut deck
+     - reset_cut (tt)
+     - not counted, 109 against 124 s of user time in one run each
+     - the same words, every edge of the two accesses within 8 ps
+     - yes
 
 Copies of macro_corners at ss, -20 C with gear and with trap were plotted
 over each other from 110 to 146 ns, two writes and a read (clk, launch,
@@ -1502,3 +1512,73 @@ read_cycle at tt to at least 500 mV, the energy target's floor, and
 catches it in one run of read_cycle. The first three slips were not
 caught because the keeper and the long bitline split after done leave
 margin on every row.
+
+Timed model after a reset inside an access
+------------------------------------------
+
+The timed model cleared launch the instant rst_n fell, as the RTL's
+asynchronous clear does, and judged the access from there: a read cut
+before cycle_done kept dout, and a write cut before its wordline kept its
+word. In the macro rst_n reaches launch only through the controller (the
+d_cosim controller gives the clear the same delay as launch, 0.47 ns at
+tt), and once the replica bitline has started to fall, done, sae and the
+write's end come whether launch has fallen or not. So the model showed a
+defined word that the macro does not give. controller_bench did not see
+it, because its reference follows the model's own timing and it cuts only
+writes, and no transistor run had cut an access with rst_n.
+
+The bench reset_cut now runs the whole macro at tt from the half_inverse
+pattern with dout holding word 5 (0x5555). rst_n falls at its pin 0.85 ns
+after the clk pin in a read of word 0 (0xAAAA) and 0.75 ns after it in a
+write of 0x5555 over word 15 (0xAAAA), and is back high with the next
+inputs. The model runs in Icarus with its typical figures and the same
+pin times (scripts/reset_cut.py writes both from one table), and the row
+counts the dout and array bits that the model gives defined and the
+transistors do not. On the old model (commit 45c58bf, ``signoff sim
+signoff/sram16x16.toml reset_cut --corner tt``) it counted 32: the
+transistors put 0xAAAA on dout and stored 0x5555 in word 15, where the
+model kept 0x5555 and 0xAAAA.
+
+The transistor deck is the same before and after the fix. Its waveforms,
+read from a copy of the run at commit 1e86d8a with the bitlines, sense
+nodes and timing nets saved, in ns after each edge:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Access
+     - rst_n falls
+     - launch rises, falls
+     - Wordline up, down
+     - done
+     - sae or the cell's flip
+     - cycle_done
+   * - Read of word 0
+     - 0.851
+     - 0.476, 1.316
+     - 0.975, 1.321
+     - 1.178
+     - sae 1.324, on a bitline split of 571 mV (sense nodes 338 mV)
+     - 1.399
+   * - Write of word 15
+     - 0.751
+     - 0.476, 1.216
+     - 0.977, 1.759
+     - 1.175
+     - cell r15c0 crosses at 1.222, wden falls at 1.625
+     - 1.867
+
+Both accesses ran to their end. sae fired 1.324 ns after the read's edge,
+against 1.327 ns in the timed_model bench's uncut macro read at tt (README,
+Timed model), the lowest bitline stopped at 594 mV and dout turned over at
+1.52 and 1.56 ns. The write's wordline stayed up for 0.78 ns.
+
+The model now makes the outcome of any access that a reset cuts between
+its enabled clock edge and cycle_done unknown, dout after a read and the
+addressed word after a write, and reset_cut counts 0 wrong bits and 32
+unknown ones (commit 1e86d8a, same command). A model that reproduces the
+macro's windows instead was not built. The window depends on how fast
+rst_n clears launch, which here is d_cosim's clock-to-launch delay and in
+the routed controller is a reset path that no bench runs, and a reset
+near the window's edge would let sae fire on part of the bitline split,
+where no outcome is assured.

@@ -320,3 +320,8 @@ fix, the last column says so.
        -20 C) and hazard_hold (held dout movement at most 10% of vdd,
        0.30% at ff, -20 C in CI). The setup and hold checks in the timed model
        and the datasheet's statement come with the datasheet step.
+   * - A reset inside an access: the model kept the old word where the
+       macro finished the access.
+     - High
+     - The model leaves dout or the word unknown after such a reset.
+     - reset_cut at tt: 0 wrong bits against transistors (32 before).

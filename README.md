@@ -89,6 +89,7 @@ controller rows come from Icarus and the stock flow.
 | Access hazards, bits read correctly (own row) | 192 bits | 192 | ss and ff, -20 C | extracted array |
 | Held dout movement over the access hazards (own row) | at most 10% of vdd | 0.30% | ff, 1.32 V, -20 C | extracted array |
 | Lowest selected bitline in a read (own row) | at least 500 mV | 600 mV | tt, 1.2 V, 27 C | extracted array |
+| Timed model after a reset inside a read and a write, wrong bits (own row) | 0 | 0 | tt, 1.2 V, 27 C | model and extracted array |
 
 The same run gave read access of 2.51 ns at ss, 100 C too (2.5096
 against 2.5120 ns at -20 C). In its second read at ss, -20 C the
@@ -338,6 +339,18 @@ block that the timing run holds, so it moves the model with the macro:
 on a copy of commit dee74de the model's access at tt went from 1.565 to
 2.138 ns and the macro's from 1.560 to 2.135 ns. bitline_floor catches
 it in one read_cycle run.
+
+The reset_cut bench (scripts/reset_cut.py, benches/reset_cut/) holds the
+model to the macro after a reset inside an access. It runs the whole
+macro at tt from the half_inverse pattern with dout holding 0x5555. In a
+read of word 0 (0xAAAA) rst_n falls at its pin 0.85 ns after the clk pin,
+and in a write of 0x5555 over word 15 (0xAAAA) 0.75 ns after it. The
+model runs in Icarus with its typical figures and the same pin times. The
+row counts the dout bits late in the read and the array's bits at the end
+that the model gives as 0 or 1 where the transistors differ or sit
+between levels. On transistors both accesses finish, dout takes 0xAAAA
+and word 15 takes 0x5555, and the model gives both as unknown (design
+notes, Timed model after a reset inside an access).
 
 ## Getting started
 
