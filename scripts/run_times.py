@@ -44,14 +44,14 @@ def main():
         # line to its log
         starts = [(deck, deck.with_name("run.log")) for deck in folder.rglob("run.sp")]
         starts += [(line, line.with_name("command.log")) for line in folder.rglob("command.log.cmd")]
-        starts = [(start, log) for start, log in starts if run_group(config, start) is not None]
+        starts = [(start, log, run_group(config, start)) for start, log in starts]
+        starts = [(start, log, group) for start, log, group in starts if group is not None]
         # signoff writes a deck or command line when it queues a run, and the
         # tool opens the log when the run starts, so the log's own life is the
         # run without its wait for a free core
-        created = births([log for _, log in starts if log.exists()])
+        created = births([log for _, log, _ in starts if log.exists()])
         created = iter(created)
-        for start, log in starts:
-            group = run_group(config, start)
+        for start, log, group in starts:
             # A run without its log never finished, and shows as nan.
             if log.exists():
                 finished = log.stat().st_mtime
