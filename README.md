@@ -56,8 +56,10 @@ The macro's datasheet, for a chip integrator, is [doc/datasheet.rst](doc/datashe
 
 All figures below come from one CI run: `.ci/run` on a clean clone of
 commit 2c23177 with an empty HOME and the locked limits beside it,
-started 2026-12-26 18:07 UTC on this machine's 8 cores with nothing else
-running. The macro benches simulate
+started 2026-12-26 18:07 UTC on a machine's 8 cores with nothing else
+running. The CI runs of 036ce44 and 62e9274 on a second machine
+(2026-12-27) gave every row the same figure, and the reset_cut row comes
+from the run of 62e9274. The macro benches simulate
 the drawn array as extracted by Magic (capacitance only) under the
 schematic periphery, with the controller in d_cosim. The cell,
 sense-amplifier and offset benches simulate those blocks' schematics,
@@ -107,89 +109,87 @@ pull-up written 1.30 um long took the lowest selected bitline at tt to
 moving with the macro's (design notes, Circuit fault that moves the
 model). The tests printed 229 passed, 0 failed. The verdicts were
 `SIGNOFF PASS` for both configurations, with the lock check passing.
-signoff/pending holds the column slice with its locked row, which no row
-judges yet, the four design targets of the read timing that were missed
-after their recorded attempts (replica share, wordline stop after done,
-read energy and access), and the growth of the simulation total beyond
-the hazard rows' own runs (Run time, below).
+In the CI run of 62e9274 the tests printed 247 passed, 0 failed, both
+verdicts were `SIGNOFF PASS` with the lock check passing, and the same
+faults were caught. signoff/pending holds the column slice with its
+locked row, which no row judges yet, the four design targets of the read
+timing that were missed after their recorded attempts (replica share,
+wordline stop after done, read energy and access), and the growth of the
+simulation total (Run time, below).
 
 ### Run time
 
-Wall time of each bench's runs in that CI run, seven macro runs at a time
-on 8 cores beside one for the array, from each run's deck or command to
-its log (printed by scripts/run_times.py at the end of CI):
+Wall time of each bench's runs in the CI run of commit 62e9274
+(2026-12-27 06:59 UTC, a clean clone with the locked limits beside it,
+nothing else running), seven macro runs at a time on 8 cores beside one
+for the array, from each run's deck or command to its log (printed by
+scripts/run_times.py at the end of CI). This machine is about 2.2 times
+slower than the one of the runs above, and the previous landing, 036ce44,
+ran on a clean clone just before it:
 
-| Configuration | Bench | Runs | Mean a run | Longest run |
-|---|---|---|---|---|
-| sram16x16 | macro_function | 1 | 1123 s | 1123 s |
-| sram16x16 | access_hazard | 2 | 272 s | 280 s |
-| sram16x16 | macro_corners | 6 | 222 s | 227 s |
-| sram16x16 | write_pulse | 8 | 121 s | 130 s |
-| sram16x16 | timed_model | 5 | 85 s | 94 s |
-| sram16x16 | timed_model, fault rerun | 5 | 147 s | 166 s |
-| sram16x16 | read_cycle | 3 | 54 s | 57 s |
-| sram16x16 | read_cycle, fault rerun | 1 | 67 s | 67 s |
-| sram16x16 | controller_flow | 1 | 57 s | 57 s |
-| sram16x16 | bitline_split | 40 | 19 s | 23 s |
-| sram16x16 | standby_leakage | 1 | 17 s | 17 s |
-| sram16x16 | write_margin | 4 | 9 s | 10 s |
-| sram16x16 | read_snm | 40 | 5 s | 8 s |
-| sram16x16 | read_snm, fault rerun | 40 | 10 s | 11 s |
-| sram16x16 | sa_offset | 100 | 2 s | 4 s |
-| sram16x16 | controller_bench, controller_reset, and the bench's fault rerun | 1 each | 0 s | 0 s |
-| sram_array | standby_leakage | 1 | 8 s | 8 s |
+| Configuration | Bench | Runs | Mean a run, 036ce44 | Mean a run, 62e9274 | Longest run, 62e9274 |
+|---|---|---|---|---|---|
+| sram16x16 | macro_function | 1 | 2478 s | 2600 s | 2600 s |
+| sram16x16 | access_hazard | 2 | 519 s | 626 s | 634 s |
+| sram16x16 | macro_corners | 6 | 535 s | 575 s | 590 s |
+| sram16x16 | write_pulse | 8 | 243 s | 268 s | 291 s |
+| sram16x16 | timed_model | 5 | 205 s | 213 s | 232 s |
+| sram16x16 | timed_model, fault rerun | 5 | 416 s | 353 s | 419 s |
+| sram16x16 | read_cycle | 3 | 121 s | 134 s | 140 s |
+| sram16x16 | read_cycle, fault rerun | 1 | 186 s | 129 s | 129 s |
+| sram16x16 | controller_flow | 1 | 125 s | 137 s | 137 s |
+| sram16x16 | reset_cut | 1 | | 99 s | 99 s |
+| sram16x16 | bitline_split | 40 | 42 s | 40 s | 43 s |
+| sram16x16 | standby_leakage | 1 | 42 s | 43 s | 43 s |
+| sram16x16 | write_margin | 4 | 22 s | 26 s | 31 s |
+| sram16x16 | read_snm | 40 | 11 s | 12 s | 14 s |
+| sram16x16 | read_snm, fault rerun | 40 | 27 s | 23 s | 39 s |
+| sram16x16 | sa_offset | 100 | 5 s | 6 s | 7 s |
+| sram16x16 | controller_bench, controller_reset, and the bench's fault rerun | 1 each | 1 s | 1 s | 1 s |
+| sram_array | standby_leakage | 1 | 29 s | 46 s | 46 s |
 
-The simulation runs add up to 118 minutes. `make check` took
-31.6 minutes, and the whole CI run 31 minutes by its own clock. The
-largest process peaked at 591 MB resident (GNU time over `make check`,
-which reports the largest single descendant). macro_function, one run of
-64 cycles on a single core, sets the wall time. The job counts follow
-`nproc`.
+The simulation runs of 62e9274 add up to 281 minutes (16,836 s), and
+259 minutes (15,531 s) from each log's creation, against 272 minutes
+(16,293 s) and 247 minutes (14,805 s) for 036ce44, so the total grew by
+543 s and 726 s. `make check` took 72.4 minutes, and the whole CI run 72
+minutes by its own clock. The largest process peaked at 591 MB resident
+(GNU time over `make check`, which reports the largest single
+descendant). macro_function, one run of 64 cycles on a single core, sets
+the wall time. The job counts follow `nproc`.
 
-Just before it, the same CI ran on a clean clone of a3a84b0, the previous
-landing, on the same machine with nothing else running. The simulation
-total is the sum over every run that scripts/run_times.py times, here in
-seconds from the same file times. The earlier rows are from the same day
-and machine:
+The two benches that this step changed are reset_cut, 99 s more, and
+bitline_split, 97 s less (1,602 against 1,699 s). Every bench that did
+not change and that ran in 036ce44's run before 06:25 UTC took 2 to 22%
+longer in the second run (59% for the array's one short leakage run),
+916 s in all (10%), so the machine itself ran slower. From 06:25 to the end of 036ce44's run at 06:49, its
+macro_function's last minutes and its four faults' reruns shared the
+machine with reset_cut and bitline_split runs of this step, which is why
+those reruns took longer there than in 62e9274's run. A copy of one
+bitline_split deck (ss, sample 1) took 0.82 of the old deck's time, the
+median of three runs of each side by side. Scaled by the 10% drift,
+bitline_split's saving (about 250 s) pays for reset_cut's run (about
+90 s), but the totals as printed grew, so signoff/pending keeps the
+item.
+
+On the first machine, the totals of the earlier landings were these,
+each from a CI run on a clean clone with nothing else running:
 
 | Commit | What it is | Simulation total | CI run |
 |---|---|---|---|
 | 1f97796 | the finished macro on the first drawn array | 116.5 min (6,988 s) | 31.7 min |
 | 0e6096d | the final array | 104.5 min (6,272 s) | 27.5 min |
 | 4b121c5 | read_cycle's 500 ps step cap and trapezoidal integration in macro_corners | 95.1 min (5,704 s) | 26.9 min |
-| a3a84b0 | the previous landing, the benches of 4b121c5 | 95.9 min (5,752 s) | 25.8 min |
+| a3a84b0 | a landing, the benches of 4b121c5 | 95.9 min (5,752 s) | 25.8 min |
 | 2c23177 | the read timing rebuilt, with the access-hazard rows and the detector fault | 117.6 min (7,058 s) | 31.6 min |
 | 72f4b79 | the same benches with the faults' longest reruns first, and documents | 110.3 min (6,616 s) | 29.3 min |
 
-The total grew by 1,306 s, and the hazard rows' own two runs account for
-543 s of it, so 763 s more than they allow. Bench by bench against
-a3a84b0: the periphery fault's five timed_model reruns took 342 s more,
-of which 329 s is the time each of four reruns waited for a free core
-after signoff had written its command (its command file 74 to 89 s older
-than the first file the run itself wrote), while the cell fault's 40
-read_snm reruns and the detector fault's rerun ran. The read_snm reruns themselves took 196 s more (10 against 5 s a
-run), macro_function 143 s, the new fault's read_cycle rerun 67 s,
-write_pulse 52 s, sa_offset on the output latch 45 s (a 1.26 median
-ratio of one deck against the old, from `farm-bench --vs`) and
-macro_corners 42 s, and the other benches 125 s less. The faults are now
-listed with the longest reruns first (commit a87c732). In the CI run of
-72f4b79 that followed, on the same machine with nothing else running, the
-total was 6,616 s, 864 s over a3a84b0's, 342 s more than the hazard
-rows' own 522 s.
-
-The file times show why the fault reruns still count double. With four
-faults, signoff runs each fault's reruns one after the other while it
-has already written the next one's deck or command, so each rerun's wait
-for its predecessor counts as its own time (in 72f4b79's run, four
-timed_model reruns waited 70 to 89 s each and every read_snm rerun about
-5 s). With three faults in a3a84b0 they ran two at a time. Since commit
-b510516 scripts/run_times.py also prints the total from each log's
-creation, when the tool starts writing it, to its last write, which
-leaves the waits out (GNU stat's birth time). Measured that way from the
-same files, a3a84b0 took 5,744 s, 2c23177 6,533 s and 72f4b79 6,124 s,
-so 72f4b79 is 380 s over the previous landing against the hazard rows'
-521 s. By the deck-to-log total that CI has printed so far, the growth
-is 342 s beyond them, so signoff/pending keeps the item.
+From each log's creation, a3a84b0 took 5,744 s, 2c23177 6,533 s and
+72f4b79 6,124 s there. With four faults signoff runs each fault's reruns
+one after the other while it has already written the next one's deck or
+command, so by the deck-to-log measure each rerun's wait for its
+predecessor counts as its own time, and the creation measure leaves it
+out (GNU stat's birth time, printed by scripts/run_times.py since commit
+b510516).
 
 On 2 cores, `HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` on a clean
 clone of commit 1d48a8d (the benches of 4b121c5 with the documents of its
