@@ -1072,7 +1072,7 @@ figures are those that their commits give.
      - yes
    * - Writes every 6 instead of 10 ns (launch high 4 ns, address and data 1 ns after launch falls) and the run ending at 49 instead of 80 ns, on commit 62e9274
      - write_pulse (the whole bench, 8 runs)
-     - not counted, 3.6 minutes for the bench on 8 cores
+     - not compared side by side (the 8 runs took 1,550 s of user time)
      - write_slack_ps within 0.1 ps at sf, sample 1 (the row's worst), but the mean flip time 0.5 to 0.9 ps shorter at sf and 6 to 11 ps shorter at ss, where reltol=5e-4 moves the pulse 0.6 ps
      - no
 
