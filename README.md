@@ -168,8 +168,16 @@ those reruns took longer there than in 62e9274's run. A copy of one
 bitline_split deck (ss, sample 1) took 0.82 of the old deck's time, the
 median of three runs of each side by side. Scaled by the 10% drift,
 bitline_split's saving (about 250 s) pays for reset_cut's run (about
-90 s), but the totals as printed grew, so signoff/pending keeps the
-item.
+90 s).
+
+The CI run of commit 8662653 (the same benches with documents, started
+08:20 UTC, nothing else running) passed in 63 minutes with every figure
+the same, and its simulation total was 230 minutes (13,781 s), 211
+minutes (12,687 s) from each log's creation, 2,511 s and 2,118 s under
+036ce44's. There the unchanged benches ran 12% faster than in 036ce44's
+run, bitline_split took 355 s less and reset_cut 70 s. Runs of the same
+benches on this machine thus spread by 22% in total, far more than what
+this step changed, so signoff/pending keeps the item.
 
 On the first machine, the totals of the earlier landings were these,
 each from a CI run on a clean clone with nothing else running:
