@@ -113,21 +113,25 @@ def clock(periods):
     return f"vclk clk_source 0 pwl({text})\n"
 
 
-def stimulus(name):
-    # The reset cycle sees the first cycle's inputs
-    cycles = sequence(name)
-    cycles = cycles[:1] + cycles
-    edge = EDGE_PS / 1000
-    lines = [HEADER, f"* A reset cycle and {len(cycles) - 1} cycles at {PERIOD_NS:g} ns, inputs through {SOURCE_OHMS} ohm\n",
-             clock(len(cycles) + 1),
-             f"rclk clk_source clk {SOURCE_OHMS}\n", f"cclk clk vss {PIN_FF}f\n"]
-    lines.append(pin("rst_n", [0] + [1] * (len(cycles) - 1)))
-    lines.append(pin("ce", [c[0] for c in cycles]))
-    lines.append(pin("we", [c[1] for c in cycles]))
+def pin_levels(cycles):
+    """Levels of ce, we, addr and din in the reset cycle and each of the
+    cycles. The reset cycle sees the first cycle's inputs."""
+    cycles = list(cycles[:1]) + list(cycles)
+    levels = {"ce": [c[0] for c in cycles], "we": [c[1] for c in cycles]}
     for bit in range(4):
-        lines.append(pin(f"addr{bit}", [(c[2] >> bit) & 1 for c in cycles]))
+        levels[f"addr{bit}"] = [(c[2] >> bit) & 1 for c in cycles]
     for bit in range(16):
-        lines.append(pin(f"din{bit}", [(c[3] >> bit) & 1 for c in cycles]))
+        levels[f"din{bit}"] = [(c[3] >> bit) & 1 for c in cycles]
+    return levels
+
+
+def stimulus(name):
+    cycles = sequence(name)
+    lines = [HEADER, f"* A reset cycle and {len(cycles)} cycles at {PERIOD_NS:g} ns, inputs through {SOURCE_OHMS} ohm\n",
+             clock(len(cycles) + 2),
+             f"rclk clk_source clk {SOURCE_OHMS}\n", f"cclk clk vss {PIN_FF}f\n"]
+    lines.append(pin("rst_n", [0] + [1] * len(cycles)))
+    lines += [pin(pin_name, values) for pin_name, values in pin_levels(cycles).items()]
     return "".join(lines)
 
 

@@ -11,7 +11,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from gen_array import word_value  # noqa: E402
 from gen_stimulus import (EDGE_PS, FIRST_EDGE_NS, INPUT_DELAY_NS, PERIOD_NS, PIN_FF,  # noqa: E402
-                          RESET_EDGE_NS, SAMPLE_BEFORE_NS, SOURCE_OHMS, clock, pin)
+                          RESET_EDGE_NS, SAMPLE_BEFORE_NS, SOURCE_OHMS, clock, pin, pin_levels)
 from timed_model import (RunError, read_waveforms, run_deck, spiceinit, value_at,  # noqa: E402
                          write_macro_state)
 
@@ -65,22 +65,11 @@ def reset_source():
             f"crst_n rst_n vss {PIN_FF}f\n")
 
 
-def pin_levels():
-    """Levels of ce, we, addr and din in every cycle, the reset cycle seeing the first cycle's."""
-    cycles = CYCLES[:1] + CYCLES
-    levels = {"ce": [c[0] for c in cycles], "we": [c[1] for c in cycles]}
-    for bit in range(4):
-        levels[f"addr{bit}"] = [(c[2] >> bit) & 1 for c in cycles]
-    for bit in range(BITS):
-        levels[f"din{bit}"] = [(c[3] >> bit) & 1 for c in cycles]
-    return levels
-
-
 def write_stimulus(folder):
     """The deck's pin sources, and the output latches holding DOUT_START."""
     lines = ["* Written by scripts/reset_cut.py\n", clock(len(CYCLES) + 1),
              f"rclk clk_source clk {SOURCE_OHMS}\n", f"cclk clk vss {PIN_FF}f\n", reset_source()]
-    lines += [pin(name, values) for name, values in pin_levels().items()]
+    lines += [pin(name, values) for name, values in pin_levels(CYCLES).items()]
     for bit in range(BITS):
         high = (DOUT_START >> bit) & 1
         lines.append(f".ic v(xperiphery.xout{bit}.hold)={'{vdd}' if high else 0}"
@@ -102,7 +91,7 @@ def model_events():
     names = {"ce": "ce", "we": "we"}
     names.update({f"addr{bit}": f"addr[{bit}]" for bit in range(4)})
     names.update({f"din{bit}": f"din[{bit}]" for bit in range(BITS)})
-    for name, values in pin_levels().items():
+    for name, values in pin_levels(CYCLES).items():
         events.append((0.0, f"{names[name]} = 1'b{values[0]};"))
         for cycle in range(1, len(values)):
             if values[cycle] != values[cycle - 1]:
