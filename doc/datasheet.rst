@@ -94,9 +94,10 @@ Pins
      - Clock, 100 MHz. A cycle starts on its rising edge
    * - rst_n
      - in
-     - Reset, active low. Ends any cycle at once and clears the registered
-       we, addr and din at the next rising edge. Hold it low across one
-       rising edge after power-up
+     - Reset, active low. Clears the registered inputs at the next rising
+       edge. An access that has started may still finish after rst_n falls,
+       so dout after a read and the word of a write that a reset cuts are
+       undefined. Hold it low across one rising edge after power-up
    * - ce
      - in
      - Chip enable, registered on the rising edge. Low means no operation
@@ -147,8 +148,8 @@ Operation
      - Write of din to word addr. dout holds
 
 After power-up the cells and dout are undefined until the first write and
-read. rst_n falling in the middle of a cycle ends it at once, so a write
-cut short that way leaves its word undefined.
+read. A reset that falls during an access does not stop it at once, so
+dout after a read and the word of a write that it cuts are undefined.
 
 Timing diagram
 --------------

@@ -325,3 +325,8 @@ fix, the last column says so.
      - High
      - The model leaves dout or the word unknown after such a reset.
      - reset_cut at tt: 0 wrong bits against transistors (32 before).
+   * - The pin tables said rst_n ends any cycle at once.
+     - Medium
+     - The pin tables and the Operation section say an access may finish
+       and leave its result undefined.
+     - reset_cut at tt on 45c58bf: dout took 0xAAAA and word 15 0x5555.

@@ -42,7 +42,7 @@ when the cycle is done. Everything from the launch to dout is transistors.
 | Pin | Direction | Description |
 |---|---|---|
 | clk | in | A cycle starts on its rising edge |
-| rst_n | in | Reset, active low. Ends any cycle at once and clears the registered inputs at the next rising edge. Hold it low across one rising edge after power-up |
+| rst_n | in | Reset, active low. Clears the registered inputs at the next rising edge. An access that has started may still finish after rst_n falls, so dout after a read and the word of a write that a reset cuts are undefined. Hold it low across one rising edge after power-up |
 | ce | in | Chip enable, registered on the rising edge. Low means no operation |
 | we | in | Write enable, registered on the rising edge |
 | addr[3:0] | in | Word address, registered on the rising edge |
