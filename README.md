@@ -179,6 +179,13 @@ run, bitline_split took 355 s less and reset_cut 70 s. Runs of the same
 benches on this machine thus spread by 22% in total, far more than what
 this step changed, so signoff/pending keeps the item.
 
+The landing after it, 06c2e3a, has the benches of 8662653 (it only moved
+the stimulus generator's pin levels into one function, every generated
+file unchanged). The CI run of the next commit, a7ca980, which changes
+documents alone (2026-12-27 10:42 UTC, nothing else running), passed in
+59 minutes with a simulation total of 226 minutes, 208 minutes (12,453 s)
+from each log's creation.
+
 On the first machine, the totals of the earlier landings were these,
 each from a CI run on a clean clone with nothing else running:
 
